@@ -1,0 +1,71 @@
+# ==============================================================================
+# Makefile  Views, tests and sign-off of noatun-lock
+# ==============================================================================
+
+PYTHON      ?= python3.11
+VENV        := .venv
+NOATUN      := $(VENV)/bin/noatun
+PYTEST      := $(VENV)/bin/pytest
+KIT         := $(PDK_ROOT)/ihp-sg13g2
+KLAYOUT     := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
+
+DESIGN      := design/pfd.toml
+CELLS       := nand2 dff pfd
+LAYOUTS     := $(CELLS:%=build/gds/%.gds)
+
+export PDK := ihp-sg13g2
+
+.PHONY: all views signoff test update clean
+.DELETE_ON_ERROR:
+
+all: views signoff
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e .
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Sizes, schematics and netlists
+# ------------------------------------------------------------------------------
+
+build/sizes.json: $(DESIGN) $(VENV)/.installed $(wildcard noatun/*.py noatun/templates/*)
+	$(NOATUN) views $(DESIGN) --build build
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+build/gds/%.gds: layout/%.py layout/common.py build/sizes.json
+	@mkdir -p build/gds
+	$(KLAYOUT) -r $< -rd sizes=build/sizes.json -rd out=$@
+
+build/gds/pfd.gds: layout/nand2.py layout/dff.py
+
+views: build/sizes.json $(LAYOUTS)
+
+# ------------------------------------------------------------------------------
+# Committed generated views
+# ------------------------------------------------------------------------------
+
+update: build/sizes.json
+	$(NOATUN) views $(DESIGN) --build build --commit
+
+# ------------------------------------------------------------------------------
+# Sign-off and tests
+# ------------------------------------------------------------------------------
+
+signoff: views
+	signoff run signoff/pll.toml
+
+test: views
+	$(PYTEST) -q
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

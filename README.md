@@ -1,0 +1,50 @@
+# noatun-lock
+
+noatun-lock is a 1.2 GHz integer-N clock multiplier on IHP SG13G2 (200 MHz reference, divide-by-6), together with noatun, the Python sizing tool that produces it. noatun writes the device sizes, xschem schematics and netlists, KLayout Python scripts under layout/ draw the cells with the kit's SG13_dev PCells, and ngspice benches under benches/ measure them after extraction.
+
+## 1 Commands
+
+Two commands are needed on a fresh machine, run from the repository root.
+
+| Command     | What it does                                                                                      |
+|-------------|---------------------------------------------------------------------------------------------------|
+| `make`      | Installs the Python dependencies into .venv, builds every view into build/ and runs sign-off       |
+| `make test` | Builds the views, runs the tests of noatun and the benches (pytest), then runs sign-off           |
+
+`make views` builds sizes, schematics, netlists and layouts only, and `make signoff` runs `signoff run signoff/pll.toml` on what was built. `make update` copies the generated schematics, symbols and netlists into xschem/, where they are committed and compared with each fresh build by sign-off.
+
+## 2 Sign-off
+
+Sign-off is the machine's `signoff` command, which the project needs but does not contain. It runs the kit's DRC and LVS on every cell, extracts parasitics, runs the benches on the extracted netlists at every corner and holds each figure against the specification in signoff/pll.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. Items that are not met or not built yet stand in signoff/pending, one row each with its reason, and CI prints that list.
+
+## 3 Tools
+
+The tools below must be installed. The versions are those used for the present revision.
+
+| Tool                   | Version                      |
+|------------------------|------------------------------|
+| signoff                | 1.6c                         |
+| ngspice                | 45                           |
+| xschem                 | 3.4.7                        |
+| KLayout                | 0.30.8                       |
+| Magic, Netgen          | 8.3.629, 1.5.321 (used by signoff) |
+| IHP SG13G2 kit         | under $PDK_ROOT/ihp-sg13g2   |
+| Python                 | 3.11.7                       |
+| numpy, scipy, sympy    | 2.4.6, 1.17.1, 1.14.0        |
+| jinja2, spicelib       | 3.1.6, 1.6.4                 |
+| pytest                 | 9.2.0                        |
+
+## 4 Repository
+
+The repository is laid out by function.
+
+| Folder    | Holds                                                                     |
+|-----------|---------------------------------------------------------------------------|
+| noatun/   | Sizing tool, schematic writer and ngspice runner                          |
+| design/   | Inputs of the sizing tool                                                 |
+| xschem/   | Generated schematics, symbols and netlists, with xschemrc                 |
+| layout/   | KLayout Python layout generators                                          |
+| benches/  | ngspice decks                                                             |
+| signoff/  | pll.toml, the locked limits and the pending list                          |
+| doc/      | Design review table                                                       |
+| tests/    | pytest tests, own inputs in tests/cases, planted faults in tests/faults   |
