@@ -40,6 +40,9 @@ METAL_WIDTH    = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20}
 METAL_AREA     = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144}
 METAL_SPACE    = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21}
 GRID           = 0.005
+NWELL_ENCLOSE  = 0.31
+PTAP_WIDTH     = 0.50
+PTAP_MINIMUM   = 0.50
 
 # Half extents of a Metal1 via pad, along and across its wide enclosure
 VIA_REACH      = VIA / 2 + VIA_ENCLOSURE["Metal1"][1]

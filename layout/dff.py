@@ -19,11 +19,8 @@ TRACK_MINIMUM  = 0.80
 LABEL_INSET    = 0.10
 STAGE_GAP      = 0.35
 TAP_GAP        = 0.48
-PTAP_WIDTH     = 0.50
-PTAP_MINIMUM   = 0.50
 NTAP_WIDTH     = 0.60
 NTAP_MINIMUM   = 0.60
-NWELL_ENCLOSE  = 0.31
 RAIL_WIDTH     = 0.30
 RAIL_DEPTH     = 0.50
 STRIP_WIDTH    = 0.16
@@ -122,7 +119,7 @@ def build_row(layout, name, sizes, stages, edges, ports, fixed=None, minimum=0, 
     banded = any(nmos_gate != pmos_gate for _, gates, _, _ in stages for nmos_gate, pmos_gate in gates)
 
     # Column and node positions
-    left_tap = NWELL_ENCLOSE
+    left_tap = common.NWELL_ENCLOSE
     x = left_tap + NTAP_WIDTH + TAP_GAP
     plan = []
     for columns, gates, nmos_nodes, pmos_nodes in stages:
@@ -130,7 +127,7 @@ def build_row(layout, name, sizes, stages, edges, ports, fixed=None, minimum=0, 
         plan.append((origins, columns, gates, nmos_nodes, pmos_nodes))
         x = origins[-1] + activ_width + STAGE_GAP
     right_tap = x - STAGE_GAP + TAP_GAP
-    width = common.snap(right_tap + NTAP_WIDTH + NWELL_ENCLOSE)
+    width = common.snap(right_tap + NTAP_WIDTH + common.NWELL_ENCLOSE)
 
     # Channel pins
     pins = []
@@ -170,7 +167,7 @@ def build_row(layout, name, sizes, stages, edges, ports, fixed=None, minimum=0, 
     nmos_depth = max(sizes[device]["w"] for device in nmos_names)
     pmos_height = max(sizes[device]["w"] for device in pmos_names)
     track_y = [common.snap(TRACK_CLEAR + index * TRACK_PITCH) for index in range(track_count)]
-    pmos_bottom = common.snap(max((track_y[-1] if track_y else 0) + TRACK_CLEAR, 2 * NWELL_ENCLOSE))
+    pmos_bottom = common.snap(max((track_y[-1] if track_y else 0) + TRACK_CLEAR, 2 * common.NWELL_ENCLOSE))
     vss_y = -RAIL_DEPTH / 2
     vdd_y = pmos_bottom + RAIL_DEPTH / 2
     band_low = -max(nmos_depth, RAIL_DEPTH) - TRACK_CLEAR
@@ -252,11 +249,11 @@ def build_row(layout, name, sizes, stages, edges, ports, fixed=None, minimum=0, 
     for tap_x, wanted in zip((left_tap, right_tap), taps):
         if not wanted:
             continue
-        ptap_height = max(nmos_depth, PTAP_MINIMUM)
-        common.tap(cell, "ptap1", tap_x, -ptap_height, PTAP_WIDTH, ptap_height)
+        ptap_height = max(nmos_depth, common.PTAP_MINIMUM)
+        common.tap(cell, "ptap1", tap_x, -ptap_height, common.PTAP_WIDTH, ptap_height)
         ntap_height = max(pmos_height, NTAP_MINIMUM)
         common.tap(cell, "ntap1", tap_x, pmos_bottom, NTAP_WIDTH, ntap_height)
-        supply_via(cell, tap_x + PTAP_WIDTH / 2, vss_y, tap=True)
+        supply_via(cell, tap_x + common.PTAP_WIDTH / 2, vss_y, tap=True)
         supply_via(cell, tap_x + NTAP_WIDTH / 2, vdd_y, tap=True)
     for y in (vss_y, vdd_y):
         common.box(cell, "Metal2", 0, y - RAIL_WIDTH / 2, width, y + RAIL_WIDTH / 2)
@@ -264,16 +261,16 @@ def build_row(layout, name, sizes, stages, edges, ports, fixed=None, minimum=0, 
     # The deck gives a well of 3 um or more an nBuLay of its own, 1 um inside
     # its edge, which must keep 1.5 um from the nBuLay of the taps (NBL.b).
     # Each stage therefore has a well of its own height on a low strip.
-    well_bottom = pmos_bottom - NWELL_ENCLOSE
-    common.box(cell, "NWell", 0, well_bottom, width, pmos_bottom + NTAP_MINIMUM + NWELL_ENCLOSE)
+    well_bottom = pmos_bottom - common.NWELL_ENCLOSE
+    common.box(cell, "NWell", 0, well_bottom, width, pmos_bottom + NTAP_MINIMUM + common.NWELL_ENCLOSE)
     for tap_x, wanted in zip((left_tap, right_tap), taps):
         if wanted:
-            common.box(cell, "NWell", tap_x - NWELL_ENCLOSE, well_bottom, tap_x + NTAP_WIDTH + NWELL_ENCLOSE,
-                       pmos_bottom + max(pmos_height, NTAP_MINIMUM) + NWELL_ENCLOSE)
+            common.box(cell, "NWell", tap_x - common.NWELL_ENCLOSE, well_bottom, tap_x + NTAP_WIDTH + common.NWELL_ENCLOSE,
+                       pmos_bottom + max(pmos_height, NTAP_MINIMUM) + common.NWELL_ENCLOSE)
     for origins, columns, gates, nmos_nodes, pmos_nodes in plan:
         height = max(sizes[pmos]["w"] for _, pmos in columns)
-        common.box(cell, "NWell", origins[0] - NWELL_ENCLOSE, well_bottom, origins[-1] + activ_width + NWELL_ENCLOSE,
-                   pmos_bottom + height + NWELL_ENCLOSE)
+        common.box(cell, "NWell", origins[0] - common.NWELL_ENCLOSE, well_bottom, origins[-1] + activ_width + common.NWELL_ENCLOSE,
+                   pmos_bottom + height + common.NWELL_ENCLOSE)
 
     # Ports on the metal of the top cell
     straps = {pin.net: pin.x for pin in pins if pin.kind == "strap"}

@@ -14,12 +14,9 @@ import common
 # Floorplan in um
 METAL_SPACE    = 0.18
 NWELL_SPACE    = 0.31
-NWELL_ENCLOSE  = 0.31
 NWELL_MARGIN   = 0.24
 SELECT_GAP     = 0.48
 PTAP_GAP       = 0.30
-PTAP_WIDTH     = 0.50
-PTAP_MINIMUM   = 0.50
 NTAP_HEIGHT    = 0.60
 RAIL_WIDTH     = 0.26
 LINE_WIDTH     = 0.16
@@ -73,13 +70,13 @@ def build(layout, sizes):
     plan = {"gates": gates, "nmos_top": nmos_top, "strip_x": nmos[-1].terminals()[-1].center().x}
     plan["contact_y"] = common.snap(nmos_top + METAL_SPACE + common.VIA_REACH)
     plan["pmos_bottom"] = common.snap(max(plan["contact_y"] + common.VIA_REACH + METAL_SPACE,
-                                          nmos_top + NWELL_SPACE + NWELL_ENCLOSE))
+                                          nmos_top + NWELL_SPACE + common.NWELL_ENCLOSE))
     plan["pmos_top"] = plan["pmos_bottom"] + max(sizes[name]["w"] for name in PMOS_UPPER + PMOS_LOWER)
     plan["ntap_bottom"] = common.snap(plan["pmos_top"] + SELECT_GAP)
     plan["rail_y"] = plan["ntap_bottom"] + NTAP_HEIGHT / 2
     plan["ptap_left"] = common.snap(nmos_right + PTAP_GAP)
-    plan["supply_x"] = plan["ptap_left"] + PTAP_WIDTH / 2
-    plan["half_width"] = common.snap(plan["ptap_left"] + PTAP_WIDTH + NWELL_MARGIN)
+    plan["supply_x"] = plan["ptap_left"] + common.PTAP_WIDTH / 2
+    plan["half_width"] = common.snap(plan["ptap_left"] + common.PTAP_WIDTH + NWELL_MARGIN)
 
     # The a side pad sits off its column to clear the output line at x = 0
     plan["pad_shift"] = common.snap(max(0.0, common.VIA_ACROSS + METAL_SPACE + LINE_WIDTH / 2 - pitch / 2))
@@ -155,12 +152,12 @@ def draw_half(cell, sizes, names, trans, plan):
     common.tap(cell, "ntap1", -half_width + NWELL_MARGIN, plan["ntap_bottom"],
                2 * (half_width - NWELL_MARGIN), NTAP_HEIGHT, trans)
     common.box(cell, "Metal1", -half_width, rail_y - RAIL_WIDTH / 2, half_width, rail_y + RAIL_WIDTH / 2, trans)
-    common.box(cell, "NWell", -half_width, pmos_bottom - NWELL_ENCLOSE, half_width,
+    common.box(cell, "NWell", -half_width, pmos_bottom - common.NWELL_ENCLOSE, half_width,
                plan["ntap_bottom"] + NTAP_HEIGHT + NWELL_MARGIN, trans)
 
     # Substrate tie at the row end, joined to the end strip
-    tie_height = max(2 * nmos_top, PTAP_MINIMUM)
-    common.tap(cell, "ptap1", plan["ptap_left"], -tie_height / 2, PTAP_WIDTH, tie_height, trans)
+    tie_height = max(2 * nmos_top, common.PTAP_MINIMUM)
+    common.tap(cell, "ptap1", plan["ptap_left"], -tie_height / 2, common.PTAP_WIDTH, tie_height, trans)
     common.box(cell, "Metal1", plan["strip_x"], -LINE_WIDTH / 2, supply_x, LINE_WIDTH / 2, trans)
 
     # vdd line over the tie, from rail to rail
