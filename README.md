@@ -28,7 +28,7 @@ The tools below must be installed. The versions are those used for the present r
 | xschem                 | 3.4.7                        |
 | KLayout                | 0.30.8                       |
 | Magic, Netgen          | 8.3.629, 1.5.321 (used by signoff) |
-| IHP SG13G2 kit         | under $PDK_ROOT/ihp-sg13g2   |
+| IHP SG13G2 kit         | under $PDK_ROOT/ihp-sg13g2 (changelog head Unreleased, 2024-10-14) |
 | Python                 | 3.11.7                       |
 | numpy, scipy, sympy    | 2.4.6, 1.17.1, 1.14.0        |
 | jinja2, spicelib       | 3.1.6, 1.6.4                 |
@@ -46,5 +46,5 @@ The repository is laid out by function.
 | layout/   | KLayout Python layout generators                                          |
 | benches/  | ngspice decks                                                             |
 | signoff/  | pll.toml, the locked limits and the pending list                          |
-| doc/      | Design review table                                                       |
+| doc/      | Design review table and crossing results                                  |
 | tests/    | pytest tests, own inputs in tests/cases, planted faults in tests/faults   |
