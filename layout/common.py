@@ -68,6 +68,21 @@ def read_sizes(path, cell_name):
     return sizes[cell_name]
 
 
+def check_sizes(cell_name, sizes, groups):
+    """Every device present, one finger, one length, one width per diffusion group."""
+    names = [name for group in groups for name in group]
+    missing = [name for name in names if name not in sizes]
+    if missing:
+        raise ValueError(f"{cell_name} sizes lack {', '.join(missing)}")
+    if any(sizes[name]["ng"] != 1 for name in names):
+        raise ValueError(f"{cell_name} is drawn with one finger per device")
+    if len({sizes[name]["l"] for name in names}) != 1:
+        raise ValueError(f"{cell_name} is drawn with one channel length for all devices")
+    for group in groups:
+        if len({sizes[name]["w"] for name in group}) != 1:
+            raise ValueError(f"{cell_name} devices that share diffusion must have one width: {', '.join(group)}")
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 6)
 

@@ -64,19 +64,9 @@ class Pin:
         self.kind = kind
 
 
-def check_sizes(sizes, stages):
-    names = [device for stage in stages for pair in stage[0] for device in pair]
-    missing = [device for device in names if device not in sizes]
-    if missing:
-        raise ValueError(f"sizes lack {', '.join(missing)}")
-    if any(sizes[device]["ng"] != 1 for device in names):
-        raise ValueError("gate rows are drawn with one finger per device")
-    if len({sizes[device]["l"] for device in names}) != 1:
-        raise ValueError("gate rows are drawn with one channel length for all devices")
-    for columns, _, _, _ in stages:
-        for side in (0, 1):
-            if len({sizes[pair[side]]["w"] for pair in columns}) != 1:
-                raise ValueError(f"devices that share diffusion must have one width: {', '.join(pair[side] for pair in columns)}")
+def diffusion_groups(stages):
+    """NMOS and PMOS devices of each stage, which share diffusion."""
+    return [[pair[side] for pair in columns] for columns, _, _, _ in stages for side in (0, 1)]
 
 
 def assign_tracks(spans, fixed, minimum):
@@ -104,7 +94,7 @@ def build_row(layout, name, sizes, stages, edges, ports, fixed=None, minimum=0, 
     takes nets to the left (-1), right (1) or both (0) edges, and fixed
     gives nets the track index of an abutted row. The origin is the left
     edge at the top of the NMOS row."""
-    check_sizes(sizes, stages)
+    common.check_sizes(name, sizes, diffusion_groups(stages))
     cell = layout.create_cell(name)
     probe = common.outline(common.mos_cell(layout, sizes[stages[0][0][0][0]]))
     pitch = probe.terminals()[1].left - probe.terminals()[0].left

@@ -36,23 +36,9 @@ GEOMETRY       = {}
 # Geometry
 # ------------------------------------------------------------------------------
 
-def check_sizes(sizes):
-    names = NMOS_COLUMNS + PMOS_UPPER + PMOS_LOWER
-    missing = [name for name in names if name not in sizes]
-    if missing:
-        raise ValueError(f"nand2 sizes lack {', '.join(missing)}")
-    if any(sizes[name]["ng"] != 1 for name in names):
-        raise ValueError("nand2 is drawn with one finger per device")
-    if len({sizes[name]["l"] for name in names}) != 1:
-        raise ValueError("nand2 is drawn with one channel length for all devices")
-    for group in (NMOS_COLUMNS, PMOS_UPPER + PMOS_LOWER):
-        if len({sizes[name]["w"] for name in group}) != 1:
-            raise ValueError(f"nand2 devices that share diffusion must have one width: {', '.join(group)}")
-
-
 def build(layout, sizes):
     """The nand2 cell, drawn about its centre so that a half turn maps a onto b."""
-    check_sizes(sizes)
+    common.check_sizes("nand2", sizes, (NMOS_COLUMNS, PMOS_UPPER + PMOS_LOWER))
     cell = layout.create_cell("nand2")
 
     # NMOS row, centred on y = 0, columns b a b a
