@@ -12,10 +12,13 @@ KLAYOUT     := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 DESIGN      := design/pfd.toml
 CELLS       := nand2 dff pfd
 LAYOUTS     := $(CELLS:%=build/gds/%.gds)
+LOOPS       := reference pll
+SIZING      := $(LOOPS:%=build/sizing/%.json)
+SOURCES     := $(VENV)/.installed $(wildcard noatun/*.py noatun/templates/*)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all views signoff test update clean
+.PHONY: all views signoff test update tables clean
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -34,8 +37,19 @@ $(VENV)/.installed: pyproject.toml
 # Sizes, schematics and netlists
 # ------------------------------------------------------------------------------
 
-build/sizes.json: $(DESIGN) $(VENV)/.installed $(wildcard noatun/*.py noatun/templates/*)
+build/sizes.json: $(DESIGN) $(SOURCES)
 	$(NOATUN) views $(DESIGN) --build build
+
+# ------------------------------------------------------------------------------
+# Loop sizing and device tables
+# ------------------------------------------------------------------------------
+
+build/sizing/%.json: design/%.toml design/passives.toml $(SOURCES)
+	$(NOATUN) size $< --build build > /dev/null
+
+# The tables are committed, so that a clean build never runs them.
+tables: $(VENV)/.installed
+	$(NOATUN) characterise passives --output design/passives.toml --build build
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -47,7 +61,7 @@ build/gds/%.gds: layout/%.py layout/common.py build/sizes.json
 
 build/gds/pfd.gds: layout/nand2.py layout/dff.py
 
-views: build/sizes.json $(LAYOUTS)
+views: build/sizes.json $(SIZING) $(LAYOUTS)
 
 # ------------------------------------------------------------------------------
 # Committed generated views

@@ -20,7 +20,7 @@ The plan of the clock multiplier was read for failing cases before any block was
      - Lock runs of 2 us on 200 transistors, at every corner and with the faults, need about 265 CPU minutes, over the 60 minutes of CI on 8 cores.
      - High
      - Budget counted per run, 220 transistor ceiling, loop settling in 0.6 us, supply bench started from lock, the 2-core gap kept as an open risk.
-     - Not built yet (measured run costs and a timed whole run come with the PLL top cell and its benches).
+     - ``noatun size design/pll.toml`` refuses a loop whose averaged acquisition model locks later than 0.6 us at a corner (test_settle_target_just_past_the_slowest_corner). Measured run costs and a timed whole run come with the PLL top cell and its benches.
    * - B2
      - The per-run budget left out calibration and set no time-out, so a large run reaches signoff's time-out.
      - Medium
@@ -50,7 +50,7 @@ The plan of the clock multiplier was read for failing cases before any block was
      - Mixed radians and cycles put the loop off by 2 pi, and a model made from the tool's own numbers agrees with the tool whatever the error.
      - High
      - Fixed units, a second .ac run from measured pump current and VCO gain, failing cases for 2, 2 pi and a swapped sign.
-     - Not built yet (sizing tool loop core).
+     - The .ac check of ``noatun size`` fails with the pump current doubled, the VCO gain divided by 2 pi and the pump sense swapped (test_check_fails_on_a_wrong_loop in tests/test_sizing.py). The second run from measured pump current and VCO gain waits for the pump and the VCO (missing:sizing:block_check).
    * - O3
      - A parasitic allowance read from extraction is missing on a clean build and stale otherwise.
      - Medium

@@ -1,0 +1,9 @@
+# ==============================================================================
+# passives_garbled.toml  Passives table cut off inside an entry
+# ==============================================================================
+
+kit = "ihp-sg13g2"
+
+[[rppd]
+corner     = "typ
+temp       = 27

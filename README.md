@@ -11,7 +11,9 @@ Two commands are needed on a fresh machine, run from the repository root.
 | `make`      | Installs the Python dependencies into .venv, builds every view into build/ and runs sign-off       |
 | `make test` | Builds the views, runs the tests of noatun and the benches (pytest), then runs sign-off           |
 
-`make views` builds sizes, schematics, netlists and layouts only, and `make signoff` runs `signoff run signoff/pll.toml` on what was built. `make update` copies the generated schematics, symbols and netlists into xschem/, where they are committed and compared with each fresh build by sign-off.
+`make views` builds sizes, the loop sizing, schematics, netlists and layouts only, and `make signoff` runs `signoff run signoff/pll.toml` on what was built. `make update` copies the generated schematics, symbols and netlists into xschem/, where they are committed and compared with each fresh build by sign-off.
+
+The loop is sized by `noatun size design/pll.toml`, which picks the pump current and the filter for the target crossover and phase margin, draws R as rppd and C1 and C2 as cap_cmim, predicts crossover, margin and lock time at every corner, and checks crossover and margin with an ngspice .ac run of the linearised loop. It writes build/sizing/pll.json and a short report, build/sizing/pll.rst. `noatun size design/reference.toml` analyses the filter of the reference design in the same way. The rppd and cap_cmim values come from design/passives.toml, a table that `make tables` writes from characterisation runs on the kit's models and that is committed.
 
 ## 2 Sign-off
 
@@ -41,7 +43,7 @@ The repository is laid out by function.
 | Folder    | Holds                                                                     |
 |-----------|---------------------------------------------------------------------------|
 | noatun/   | Sizing tool, schematic writer and ngspice runner                          |
-| design/   | Inputs of the sizing tool                                                 |
+| design/   | Inputs of the sizing tool and the committed device tables                 |
 | xschem/   | Generated schematics, symbols and netlists, with xschemrc                 |
 | layout/   | KLayout Python layout generators                                          |
 | benches/  | ngspice decks                                                             |
