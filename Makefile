@@ -45,7 +45,7 @@ build/sizes.json: $(DESIGN) $(SOURCES)
 # ------------------------------------------------------------------------------
 
 build/sizing/%.json: design/%.toml design/passives.toml $(SOURCES)
-	$(NOATUN) size $< --build build > /dev/null
+	$(NOATUN) size $< --build build
 
 # The tables are committed, so that a clean build never runs them.
 tables: $(VENV)/.installed

@@ -40,16 +40,21 @@ class Design:
 # Reading
 # ------------------------------------------------------------------------------
 
+def read_toml(path, error_type):
+    """The tables of a TOML file, or error_type naming the path."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise error_type(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise error_type(f"{path}: not valid TOML ({error})") from None
+
+
 def load(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise DesignError(f"{path}: cannot read ({error.strerror})") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, DesignError)
 
     try:
         kit    = check_kit(data)

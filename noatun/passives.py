@@ -9,13 +9,12 @@ import resource
 import shutil
 import tempfile
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
-from noatun import schematic
+from noatun import design, schematic
 from noatun.ngspice import PDK_NAME, run_deck
 
 TEMPLATE               = "passives.sp.j2"
@@ -165,14 +164,7 @@ def check_cmim_size(side_w_um, side_l_um):
 
 def load(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise PassivesError(f"{path}: cannot read ({error.strerror})") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise PassivesError(f"{path}: not valid TOML ({error})") from None
+    data = design.read_toml(path, PassivesError)
 
     try:
         check_fields(data, ("kit", "rppd", "cmim"), "the table")

@@ -5,7 +5,6 @@
 import math
 import os
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -69,12 +68,7 @@ class Spec:
 
 def load(path):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SizingError(f"{path}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not valid TOML ({error})") from None
+    data = design.read_toml(path, SizingError)
     try:
         return parse(data, path)
     except (SizingError, design.DesignError) as error:

@@ -102,6 +102,13 @@ def test_resize_places_crossover_and_margin():
     assert loop.best_crossover_hz(design.filter) == pytest.approx(8e6, rel=1e-9)
 
 
+def test_sampling_lag_against_hand_calculation():
+    # Half a reference period of delay at the crossover, w T / 2 in radians
+    lag = 2 * math.pi * 8e6 * (1 / 200e6) / 2
+    assert loop.sampling_lag_deg(8e6, 200e6) == pytest.approx(math.degrees(lag), rel=1e-12)
+    assert math.degrees(lag) == pytest.approx(7.2)
+
+
 def test_margin_sense():
     design  = designed()
     swapped = loop.Loop(design.filter, -design.pump, design.vco_gain, design.divide)
@@ -247,6 +254,14 @@ def test_gain_spread_must_hold_the_calibrated_gain(project, capsys):
     refused(project, "pll.toml", capsys, "gain_spread")
 
 
+def test_gain_spread_and_window_just_inside(project):
+    edit(project, "pll.toml", "gain_spread      = [0.6, 1.6]", "gain_spread      = [1.0, 1.6]")
+    edit(project, "pll.toml", "control_window_v = [0.45, 0.75]", "control_window_v = [0.45, 1.07]")
+    spec = sizing.load("design/pll.toml")
+    assert spec.gain_spread == (1.0, 1.6)
+    assert spec.window == (0.45, 1.07)
+
+
 def test_control_window_just_past_the_lowest_supply(project, capsys):
     edit(project, "pll.toml", "control_window_v = [0.45, 0.75]", "control_window_v = [0.45, 1.08]")
     refused(project, "pll.toml", capsys, "lowest corner supply")
@@ -347,3 +362,8 @@ def test_resized_loop_written_and_checked(project):
     assert len(data["check"]) == 5 and all(check["agrees"] for check in data["check"])
     target = sizing.load("design/pll.toml").bandwidth
     assert data["loop"]["crossover_hz"] == pytest.approx(target, rel=0.02)
+    assert data["extremes"]["least_margin_deg"] == min(row["margin_deg"] for row in data["corners"])
+    assert data["extremes"]["lock_time_s"] == max(row["lock_time_s"] for row in data["corners"])
+    drawn = data["devices"]
+    assert drawn["mim_area_um2"] == pytest.approx(
+        sum(drawn[part]["units"] * drawn[part]["side_um"] ** 2 for part in ("c1", "c2")))
