@@ -20,7 +20,7 @@ TYPICAL        = ("typ", 27)
 BANDWIDTH_PART = 10
 SPAN_PERIODS   = 1000
 
-SECTIONS       = {"kit", "loop", "vco", "supply", "passives", "filter", "target", "corner"}
+SECTIONS       = {"kit", "loop", "vco", "passives", "filter", "target", "corner"}
 
 
 class SizingError(Exception):
@@ -44,7 +44,6 @@ class Spec:
     reference:   float
     divide:      int
     vco_gain:    float
-    supply:      float
     table:       Path
     width:       float
     unit_area:   float
@@ -88,10 +87,6 @@ def parse(data, path):
     vco_gain   = number(vco_table, "vco", "gain_hz_per_v")
     unknown(vco_table, {"gain_hz_per_v"}, "vco")
 
-    supply_table = table(data, "supply")
-    supply       = number(supply_table, "supply", "nominal_v")
-    unknown(supply_table, {"nominal_v"}, "supply")
-
     parts     = table(data, "passives")
     name      = text(parts, "passives", "table")
     width     = number(parts, "passives", "resistor_width_um")
@@ -100,7 +95,7 @@ def parse(data, path):
 
     corners = parse_corners(data, kit)
     common  = dict(source=design.source_name(path), kit=kit, reference=reference,
-                   divide=divide, vco_gain=vco_gain, supply=supply,
+                   divide=divide, vco_gain=vco_gain,
                    table=path.parent / name, width=width, unit_area=unit_area,
                    corners=corners)
 
@@ -254,8 +249,7 @@ def unknown(group, known, where=None):
 
 def margin_ceiling(capacitance, smallest):
     """Best margin of a filter whose C2 is the smallest capacitor there is."""
-    ratio = capacitance / smallest
-    return math.degrees(math.atan(math.sqrt(ratio)) - math.atan(1 / math.sqrt(ratio)))
+    return loop.best_margin_deg(loop.Filter(r=1.0, c1=capacitance - smallest, c2=smallest))
 
 
 def check_margin(margin, capacitance, smallest):
