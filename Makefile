@@ -9,8 +9,8 @@ PYTEST      := $(VENV)/bin/pytest
 KIT         := $(PDK_ROOT)/ihp-sg13g2
 KLAYOUT     := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
-DESIGN      := design/pfd.toml
-CELLS       := nand2 dff pfd
+DESIGN      := design/pfd.toml design/pump.toml
+CELLS       := nand2 dff pfd charge_pump
 LAYOUTS     := $(CELLS:%=build/gds/%.gds)
 LOOPS       := reference pll
 SIZING      := $(LOOPS:%=build/sizing/%.json)
@@ -18,7 +18,7 @@ SOURCES     := $(VENV)/.installed $(wildcard noatun/*.py noatun/templates/*)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all views signoff test update tables clean
+.PHONY: all views reports signoff test update tables clean
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -37,7 +37,7 @@ $(VENV)/.installed: pyproject.toml
 # Sizes, schematics and netlists
 # ------------------------------------------------------------------------------
 
-build/sizes.json: $(DESIGN) $(SOURCES)
+build/sizes.json: $(DESIGN) design/pll.toml design/passives.toml $(SOURCES)
 	$(NOATUN) views $(DESIGN) --build build
 
 # ------------------------------------------------------------------------------
@@ -61,7 +61,23 @@ build/gds/%.gds: layout/%.py layout/common.py build/sizes.json
 
 build/gds/pfd.gds: layout/nand2.py layout/dff.py
 
-views: build/sizes.json $(SIZING) $(LAYOUTS)
+# The check exits non-zero on a pair off centre or a dummy out of place
+build/layout/%.centroid: build/gds/%.gds layout/centroid.py layout/%_pairs.toml
+	@mkdir -p build/layout
+	$(KLAYOUT) -r layout/centroid.py -rd gds=$< -rd cell=$* -rd pairs=layout/$*_pairs.toml -rd report=$@
+
+views: build/sizes.json $(SIZING) $(LAYOUTS) build/layout/charge_pump.centroid
+
+# ------------------------------------------------------------------------------
+# Block checks
+# ------------------------------------------------------------------------------
+
+# Prediction, replica loop and offset runs of the pump. They stay out of
+# views, so that a planted fault still builds.
+build/sizing/charge_pump.json: build/sizes.json design/pump.toml benches/pump.sp benches/offset.sp
+	$(NOATUN) pump design/pump.toml --build build
+
+reports: build/sizing/charge_pump.json
 
 # ------------------------------------------------------------------------------
 # Committed generated views
@@ -77,7 +93,7 @@ update: build/sizes.json
 signoff: views
 	signoff run signoff/pll.toml
 
-test: views
+test: views reports
 	$(PYTEST) -q
 	$(MAKE) signoff
 

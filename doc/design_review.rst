@@ -45,12 +45,12 @@ The plan of the clock multiplier was read for failing cases before any block was
      - Faults planted in a copy with a clean build are never rebuilt, so a narrowed switch passes its row.
      - High
      - ``make views`` separated from ``make signoff``, every fault built with ``make views``, patches edit the sizing input or the layout generator.
-     - ``make views`` rebuilds every schematic, netlist and layout from design/pfd.toml now; the faults come with the pump, the PFD fault step and the filter.
+     - ``make views`` rebuilds every schematic, netlist and layout from design/pfd.toml and design/pump.toml. The pump_switch_narrowed fault edits design/pump.toml and is built with ``make views`` (its [[fault]] in signoff/pll.toml). The pump's own prediction runs stay out of the views, so that the narrowed copy still builds. The PFD fault and the filter fault come with their steps.
    * - O2
      - Mixed radians and cycles put the loop off by 2 pi, and a model made from the tool's own numbers agrees with the tool whatever the error.
      - High
      - Fixed units, a second .ac run from measured pump current and VCO gain, failing cases for 2, 2 pi and a swapped sign.
-     - The .ac check of ``noatun size`` fails with the pump current doubled, the VCO gain divided by 2 pi and the pump sense swapped (test_check_fails_on_a_wrong_loop in tests/test_sizing.py). The second run from measured pump current and VCO gain waits for the pump and the VCO (missing:sizing:block_check).
+     - The .ac check of ``noatun size`` fails with the pump current doubled, the VCO gain divided by 2 pi and the pump sense swapped (test_check_fails_on_a_wrong_loop in tests/test_sizing.py). ``noatun pump`` compares the measured UP and DN currents with the predicted pump current within 10 % at every corner, refuses a pump whose UP sinks, and repeats the .ac run with the signed, measured current (tests/test_pump.py). The VCO gain of the second run waits for the VCO (missing:sizing:block_check).
    * - O3
      - A parasitic allowance read from extraction is missing on a clean build and stale otherwise.
      - Medium
@@ -75,7 +75,7 @@ The plan of the clock multiplier was read for failing cases before any block was
      - The pump bench measured one trim code while calibration can pick any of four.
      - High
      - Every code stepped with alterparam in each run, unit leg sized for code 0.
-     - Not built yet (charge pump).
+     - benches/pump.sp steps all four codes in one run and prints the worst; stand-ins with the worst code early and late in the loop, and at either end of the range, are in tests/test_pump.py. The unit leg holds code 0 in the pump_mismatch row of ``signoff run``.
    * - L3
      - A window right after lock still sees about 80 ps of phase error.
      - Medium
@@ -131,3 +131,43 @@ A second reading of the plan and the specification gave the cases of Table 2. No
      - Medium
      - A stated largest load on vctrl, with the filter isolated from the pin or sized for it, and a track run with that load.
      - Pole and margin recomputed from R = 7.96 kOhm, C1 = 10 pF, C2 = 1 pF and 11 pF; the track run is not built yet (missing:cell:loop_filter:vctrl_load).
+
+3 Charge Pump Design
+====================
+
+The charge pump was designed after the plan and changed some of its details. Table 3 lists the cases that schematic runs of the pump showed, with the change each caused or the reason none was made yet.
+
+.. list-table:: Table 3. Findings of the charge pump design
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - With the amplifier on the PMOS gates, its NMOS pair cannot pull its output below its own tail, 0.4 V to 0.6 V at a control voltage of 0.9 V, while the PMOS in triode at 1.08 V needs a lower gate. The mismatch reached 9 % at ss_cold and 15 % at ss_hot at 0.9 V.
+     - High
+     - The amplifier sets the NMOS gates and the PMOS gates follow the reference diode. The NMOS pair drives the output through mirrors both ways, so that its output swings to either rail, and a PMOS pair covers the low end of the input range.
+     - ``noatun pump`` (Table 1 of build/sizing/charge_pump.rst) and the pump_mismatch row of ``signoff run``.
+   * - P2
+     - The replica drain and the NMOS gate line are both high-impedance nodes. Without compensation the replica loop of a schematic probe had a negative phase margin at 22 of 30 points and at most 50 deg at the rest.
+     - High
+     - A 2 pF MIM capacitor from the NMOS gate line to the replica drain, through a 20 kOhm rppd that puts the zero of the Miller capacitor in the left half plane.
+     - The replica loop .ac run of ``noatun pump`` at every corner, code, switch state and control voltage must reach 45 deg; its measurement is held against a two-pole loop of known margin (test_replica_margin_against_hand_value).
+   * - P3
+     - With ref and fb in phase, the pump's mirror sources float while their switches are off and draw charge from the output, and the switching kicks the NMOS gate line by about 50 mV, which the replica loop takes about 100 ns to restore. The schematic of pfd and charge_pump at tt left 2.41 fC in the period ending at 102 ns (-99 ps of static phase offset) and 2.58 fC at 152 ns, beyond the 40 ps of the project's offset row.
+     - High
+     - None yet. The kick is the larger part, since an ideal 20 pF on both gate lines left -1.3 fC. The offset row of PFD and pump under mismatch and its fix come with the rail and offset step (missing:cell:charge_pump:offset).
+     - The early look of ``noatun pump`` (benches/offset.sp, 102 ns at tt), held against an ideal PFD and pump of known charge (test_offset_bench_against_hand_value).
+   * - P4
+     - The pump holds 63 transistors, 18 of them in the two mirror rows with their dummies. With the 74 of the PFD that leaves 83 of the 220 instance ceiling for the VCO, divider, clock buffer and bias.
+     - Medium
+     - None; the count is stated so that the later blocks are sized against it.
+     - Instance count of build/xschem/charge_pump/charge_pump.spice.
+   * - P5
+     - The worst of the 150 extracted samples of pump_mismatch was 4.35 % (ff_cold, sample 29, code 0), against 2.87 % for the schematic, because the extracted netlist draws each finger apart. Its mismatch is flat over 0.3 V to 0.9 V, so it comes from the mirrors, not from the amplifier offset. NMOS mirrors of 8 um by 8 um brought the schematic's worst to 2.52 %, while PMOS mirrors of other lengths at the same area did not help.
+     - Medium
+     - None yet. The row holds, and larger NMOS mirrors would add to the charge of P3, so the size is left to the fix of P3.
+     - The pump_mismatch row of ``signoff run``, 30 samples at every corner.

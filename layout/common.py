@@ -13,16 +13,20 @@ TECHNOLOGY     = "sg13g2"
 
 # Layers as (layer, datatype)
 LAYERS = {
-    "Activ":    (1, 0),
-    "GatPoly":  (5, 0),
-    "Cont":     (6, 0),
-    "Metal1":   (8, 0),
-    "Via1":     (19, 0),
-    "Metal2":   (10, 0),
-    "Via2":     (29, 0),
-    "Metal3":   (30, 0),
-    "NWell":    (31, 0),
-    "pSD":      (14, 0),
+    "Activ":     (1, 0),
+    "GatPoly":   (5, 0),
+    "Cont":      (6, 0),
+    "Metal1":    (8, 0),
+    "Via1":      (19, 0),
+    "Metal2":    (10, 0),
+    "Via2":      (29, 0),
+    "Metal3":    (30, 0),
+    "Via3":      (49, 0),
+    "Metal4":    (50, 0),
+    "NWell":     (31, 0),
+    "pSD":       (14, 0),
+    "Metal5":    (67, 0),
+    "TopMetal1": (126, 0),
 }
 TEXTS = {
     "Metal1":   (8, 25),
@@ -34,9 +38,10 @@ TEXTS = {
 CONTACT        = 0.16
 POLY_ENCLOSURE = 0.07
 VIA            = 0.19
-VIA_ENCLOSURE  = {"Metal1": (0.01, 0.05), "Metal2": (0.005, 0.05), "Metal3": (0.005, 0.05)}
-VIA_METALS     = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
-METAL_WIDTH    = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20}
+VIA_ENCLOSURE  = {"Metal1": (0.01, 0.05), "Metal2": (0.005, 0.05), "Metal3": (0.005, 0.05),
+                  "Metal4": (0.005, 0.05)}
+VIA_METALS     = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4")}
+METAL_WIDTH    = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20}
 METAL_AREA     = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144}
 METAL_SPACE    = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21}
 GRID           = 0.005
@@ -187,6 +192,12 @@ def mos_cell(layout, size):
 def mos(cell, size, x, y, trans=pya.DTrans()):
     """A transistor with its Activ origin at (x, y) before trans."""
     return place(cell, mos_cell(cell.layout(), size), trans * pya.DTrans(pya.DVector(x, y)))
+
+
+def via_stack(cell, bottom, top, x, y):
+    """The kit's via stack from metal bottom to metal top, centred on (x, y), two by two vias."""
+    child = pcell(cell.layout(), "via_stack", {"b_layer": bottom, "t_layer": top})
+    return place(cell, child, pya.DTrans(pya.DVector(x, y)))
 
 
 def tap(cell, kind, x, y, width, length, trans=pya.DTrans()):

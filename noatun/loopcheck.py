@@ -87,8 +87,8 @@ def render(point, resistor, c1, c2, note):
 # Measurement
 # ------------------------------------------------------------------------------
 
-def read_loop(raw):
-    """Frequencies and open loop gain -v(div)/v(in) of a raw file."""
+def read_return_ratio(raw, output, injected):
+    """Frequencies and the return ratio -output/injected of an .ac raw file."""
     raw = Path(raw)
     if not raw.is_file():
         raise LoopCheckError(f"ngspice wrote no raw file at {raw}")
@@ -98,13 +98,18 @@ def read_loop(raw):
         raise LoopCheckError(f"{raw.name}: unreadable raw file ({error})") from None
     try:
         frequency = np.real(np.asarray(data.get_axis()))
-        feedback  = np.asarray(data.get_trace("v(div)").get_wave())
-        phase_in  = np.asarray(data.get_trace("v(in)").get_wave())
+        returned  = np.asarray(data.get_trace(output).get_wave())
+        applied   = np.asarray(data.get_trace(injected).get_wave())
     except (IndexError, KeyError, ValueError, SpiceReadException) as error:
-        raise LoopCheckError(f"{raw.name}: no .ac traces v(div) and v(in) ({error})") from None
-    if len(frequency) < 2 or not np.all(np.isfinite(feedback)):
+        raise LoopCheckError(f"{raw.name}: no .ac traces {output} and {injected} ({error})") from None
+    if len(frequency) < 2 or not np.all(np.isfinite(returned)) or np.any(applied == 0):
         raise LoopCheckError(f"{raw.name}: the .ac run holds no usable points")
-    return frequency, -feedback / phase_in
+    return frequency, -returned / applied
+
+
+def read_loop(raw):
+    """Frequencies and open loop gain -v(div)/v(in) of a raw file."""
+    return read_return_ratio(raw, "v(div)", "v(in)")
 
 
 def crossover(frequency, gain):

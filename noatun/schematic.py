@@ -23,6 +23,9 @@ SYMBOL_PIN_STEP = 20
 NMOS_PINS       = ((20, -30), (-20, 0), (20, 30), (20, 0))
 PMOS_PINS       = ((20, 30), (-20, 0), (20, -30), (20, 0))
 
+# Two-terminal kit devices; the rppd body is an attribute, not a pin
+PLATE_PINS      = ((0, -30), (0, 30))
+
 PORT_SYMBOLS    = {"in": "ipin", "out": "opin", "inout": "iopin"}
 
 
@@ -128,13 +131,22 @@ def render_schematic(cell, cells, sizes, design):
     for index, device in enumerate(cell.devices):
         x      = DEVICE_PITCH_X * (index % DEVICES_PER_ROW)
         y      = DEVICE_PITCH_Y * (index // DEVICES_PER_ROW)
-        points = NMOS_PINS if device.model.endswith("nmos") else PMOS_PINS
-        placed = [labels.place(x + dx, y + dy, net, 0 if dx < 0 else 1)
-                  for (dx, dy), net in zip(points, device.nets, strict=True)]
         size   = sizes[cell.name][device.name]
-        devices.append({"name": device.name, "model": device.model, "x": x, "y": y,
-                        "w": micron(size["w"]), "l": micron(size["l"]), "ng": size["ng"],
-                        "labels": placed})
+        entry  = {"name": device.name, "model": device.model, "x": x, "y": y,
+                  "w": micron(size["w"]), "l": micron(size["l"])}
+        nets   = device.nets
+        if device.model == "rppd":
+            points, nets = PLATE_PINS, device.nets[:2]
+            entry.update(kind="rppd", body=device.nets[2], b=size["b"])
+        elif device.model == "cap_cmim":
+            points = PLATE_PINS
+            entry.update(kind="cmim")
+        else:
+            points = NMOS_PINS if device.model.endswith("nmos") else PMOS_PINS
+            entry.update(kind="mos", ng=size["ng"])
+        entry["labels"] = [labels.place(x + dx, y + dy, net, 0 if dx <= 0 else 1)
+                           for (dx, dy), net in zip(points, nets, strict=True)]
+        devices.append(entry)
 
     title = {"x": PORT_COLUMN_X, "y": -DEVICE_PITCH_Y * 3}
     return templates().get_template("cell.sch.j2").render(

@@ -20,7 +20,13 @@ C {devices/lab_pin.sym} {{ label.x }} {{ label.y }} 0 {{ label.flip }} {name=l{{
 {% endfor %}
 {% endfor %}
 {% for device in devices %}
+{% if device.kind == "rppd" %}
+C {sg13g2_pr/rppd.sym} {{ device.x }} {{ device.y }} 0 0 {name={{ device.name }} w={{ device.w }}u l={{ device.l }}u model=rppd body={{ device.body }} spiceprefix=X b={{ device.b }} m=1}
+{% elif device.kind == "cmim" %}
+C {sg13g2_pr/cap_cmim.sym} {{ device.x }} {{ device.y }} 0 0 {name={{ device.name }} model=cap_cmim w={{ device.w }}u l={{ device.l }}u m=1 spiceprefix=X}
+{% else %}
 C {sg13g2_pr/{{ device.model }}.sym} {{ device.x }} {{ device.y }} 0 0 {name={{ device.name }} l={{ device.l }}u w={{ device.w }}u ng={{ device.ng }} m=1 model={{ device.model }} spiceprefix=X}
+{% endif %}
 {% for label in device.labels %}
 C {devices/lab_pin.sym} {{ label.x }} {{ label.y }} 0 {{ label.flip }} {name=l{{ label.index }} lab={{ label.net }}}
 {% endfor %}

@@ -11,9 +11,11 @@ Two commands are needed on a fresh machine, run from the repository root.
 | `make`      | Installs the Python dependencies into .venv, builds every view into build/ and runs sign-off       |
 | `make test` | Builds the views, runs the tests of noatun and the benches (pytest), then runs sign-off           |
 
-`make views` builds sizes, the loop sizing, schematics, netlists and layouts only, and `make signoff` runs `signoff run signoff/pll.toml` on what was built. `make update` copies the generated schematics, symbols and netlists into xschem/, where they are committed and compared with each fresh build by sign-off.
+`make views` builds sizes, the loop sizing, schematics, netlists and layouts only, together with the common-centroid check of the pump's mirror rows, and `make signoff` runs `signoff run signoff/pll.toml` on what was built. `make reports` runs the block checks that stay out of the views, so that a planted fault still builds, and `make test` runs them before the tests. `make update` copies the generated schematics, symbols and netlists into xschem/, where they are committed and compared with each fresh build by sign-off.
 
 The loop is sized by `noatun size design/pll.toml`, which picks the pump current and the filter for the target crossover and phase margin, draws R as rppd and C1 and C2 as cap_cmim, predicts crossover, margin and lock time at every corner, and checks crossover and margin with an ngspice .ac run of the linearised loop. It writes build/sizing/pll.json and a short report, build/sizing/pll.rst. `noatun size design/reference.toml` analyses the filter of the reference design in the same way. The rppd and cap_cmim values come from design/passives.toml, a table that `make tables` writes from characterisation runs on the kit's models and that is committed.
+
+The charge pump is sized from design/pump.toml, whose mirror widths follow the unit current of the resized loop at the stated current densities. `noatun pump design/pump.toml` runs the pump bench (benches/pump.sp) on the schematic at every corner and compares the UP and DN currents at 0.6 V with the predicted pump current within 10 %, runs the replica loop broken at the amplifier's inputs at every corner, code, switch state and at 0.3 V, 0.6 V and 0.9 V, repeats the .ac run of the linearised loop with the measured pump current, and runs benches/offset.sp with the PFD at tt. It writes build/sizing/charge_pump.json and build/sizing/charge_pump.rst. The centroid check, `klayout -zz -r layout/centroid.py -rd gds=GDS -rd cell=CELL -rd pairs=PAIRS -rd report=REPORT`, reports the centroid offset and the dummies of each pair listed in layout/charge_pump_pairs.toml, and exits non-zero when one misses.
 
 ## 2 Sign-off
 
@@ -45,7 +47,7 @@ The repository is laid out by function.
 | noatun/   | Sizing tool, schematic writer and ngspice runner                          |
 | design/   | Inputs of the sizing tool and the committed device tables                 |
 | xschem/   | Generated schematics, symbols and netlists, with xschemrc                 |
-| layout/   | KLayout Python layout generators                                          |
+| layout/   | KLayout Python layout generators and the centroid check                   |
 | benches/  | ngspice decks                                                             |
 | signoff/  | pll.toml, the locked limits and the pending list                          |
 | doc/      | Design review table and crossing results                                  |
