@@ -42,3 +42,39 @@ The shortest benches of the PFD cells were run on the extracted netlists at the 
      - 381
 
 The limits are those of the project's rows nand2_input_match (at most 2 %), pfd_inphase (within 5 ps) and pfd_dead_zone (at most 20 %).
+
+2 Charge Pump
+=============
+
+The pump bench was run on the extracted charge_pump at the supply crossings, fast processes at 1.08 V and slow processes at 1.32 V, with 30 mismatch samples each. Its figures are DC currents, which the rppd and cap_cmim of the replica compensation do not carry, so the crossings of passives against transistors do not apply to them. Table 2 lists the results of ``signoff sim signoff/pll.toml pump --corner CORNER --at vdd=SUPPLY`` on the layout of commit c53965f. Every sample met pump_mismatch (at most 5 %), and no corner was added.
+
+.. list-table:: Table 2. Pump figures at the crossings, worst of 30 samples
+   :header-rows: 1
+
+   * - Corner
+     - Supply (V)
+     - Worst mismatch (%)
+     - Sample
+     - UP current at 0.6 V, code 1 (uA)
+   * - ff_hot
+     - 1.08
+     - 3.61
+     - 29
+     - 23.39 to 23.95
+   * - ff_cold
+     - 1.08
+     - 4.32
+     - 29
+     - 23.05 to 23.82
+   * - ss_hot
+     - 1.32
+     - 2.91
+     - 29
+     - 23.38 to 23.92
+   * - ss_cold
+     - 1.32
+     - 4.27
+     - 29
+     - 23.16 to 23.90
+
+The replica loop margin was not run at the crossings.
