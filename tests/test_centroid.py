@@ -39,6 +39,9 @@ RUNS = {
     "zero_limit":         ("cases",   "symmetric",     "zero_limit"),
     "no_pair":            ("cases",   "symmetric",     "no_pair"),
     "no_gate":            ("cases",   "no_gate",       "symmetric"),
+    "one_dummy":          ("cases",   "symmetric",     "one_dummy"),
+    "both_sides":         ("cases",   "symmetric",     "both_sides"),
+    "repeated_name":      ("cases",   "symmetric",     "repeated_name"),
 }
 
 # The caller's own gds global must not reach the imported module
@@ -208,6 +211,9 @@ def test_dummy_not_at_row_end_fails(runs):
     ("zero_limit",    "max_offset_um must be positive"),
     ("no_pair",       "centroid_no_pair.toml: no pair"),
     ("no_gate",       "device MNX has no gate area"),
+    ("one_dummy",     "dummies must name two devices"),
+    ("both_sides",    "MNUA in both a and b"),
+    ("repeated_name", "pair name used twice: nmos_unit"),
 ])
 def test_cannot_run_fails(runs, case, message):
     run = runs[case]
