@@ -96,7 +96,9 @@ def check_kit(data):
     return kit
 
 
-def check_group(data, name, fields):
+def check_group(data, name, fields, check=None):
+    """The fields of table [name], each passed through check (default check_size)."""
+    check = check or check_size
     if name not in data:
         raise DesignError(f"missing table [{name}]")
     group = data[name]
@@ -107,7 +109,7 @@ def check_group(data, name, fields):
     for field in fields:
         if field not in group:
             raise DesignError(f"missing field {field} in [{name}]")
-        sizes[field] = check_size(name, field, group[field])
+        sizes[field] = check(name, field, group[field])
     check_unknown(group, fields, name)
     return sizes
 

@@ -173,7 +173,7 @@ def load(path):
         for name, fields in SECTIONS.items():
             if fields is None:
                 continue
-            groups[name] = read_group(data, name, fields)
+            groups[name] = design.check_group(data, name, fields, check_value)
         design.check_unknown(data, list(SECTIONS))
     except (PumpError, design.DesignError) as error:
         raise PumpError(f"{path}: {error}") from None
@@ -182,31 +182,20 @@ def load(path):
     if code != int(code) or not 0 <= code < CODES:
         raise PumpError(f"{path}: [trim] nominal_code = {code:g} must be a code from 0 to {CODES - 1}")
     fingers = groups["mirror"]["pmos_fingers"]
-    if fingers != int(fingers) or fingers < 1:
-        raise PumpError(f"{path}: [mirror] pmos_fingers = {fingers:g} must be a whole number from 1")
+    if fingers != int(fingers) or fingers % 2:
+        raise PumpError(f"{path}: [mirror] pmos_fingers = {fingers:g} must be even, "
+                        "so that a half leg has whole fingers")
     return PumpInput(source=design.source_name(path), kit=kit,
                      loop=path.parent / data["loop"], groups=groups)
 
 
-def read_group(data, name, fields):
-    if name not in data:
-        raise PumpError(f"missing table [{name}]")
-    group = data[name]
-    if not isinstance(group, dict):
-        raise PumpError(f"{name} must be a table [{name}]")
-    values = {}
-    for field in fields:
-        if field not in group:
-            raise PumpError(f"missing field {field} in [{name}]")
-        value = group[field]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                or not math.isfinite(value):
-            raise PumpError(f"[{name}] {field} = {value!r} is not a number")
-        if value < 0 or value == 0 and field != "nominal_code":
-            raise PumpError(f"[{name}] {field} = {value!r} must be positive")
-        values[field] = float(value)
-    design.check_unknown(group, fields, name)
-    return values
+def check_value(group, field, value):
+    label = f"[{group}] {field} = {value!r}"
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PumpError(f"{label} is not a number")
+    if value < 0 or value == 0 and field != "nominal_code":
+        raise PumpError(f"{label} must be positive")
+    return float(value)
 
 
 # ------------------------------------------------------------------------------
@@ -258,7 +247,7 @@ def classes(pump_input, unit):
     pmos_full = on_grid(microamps / mirror["pmos_ua_per_um"], 2 * pmos_fingers * GRID)
     sizes = {
         "pmos_full":        (pmos_full,     mirror["pmos_l_um"], pmos_fingers),
-        "pmos_half":        (pmos_full / 2, mirror["pmos_l_um"], pmos_fingers // 2 or 1),
+        "pmos_half":        (pmos_full / 2, mirror["pmos_l_um"], pmos_fingers // 2),
         "nmos_full":        (nmos_full,     mirror["nmos_l_um"], 2),
         "nmos_half":        (nmos_full / 2, mirror["nmos_l_um"], 1),
         "up_switch":        (switch["up_w_um"],     switch["l_um"], 1),
@@ -278,9 +267,6 @@ def classes(pump_input, unit):
         "p_load":           (amplifier["p_load_w_um"], amplifier["p_load_l_um"], 1),
         "n_load":           (amplifier["n_load_w_um"], amplifier["n_load_l_um"], 1),
     }
-    if pmos_fingers % 2:
-        raise PumpError(f"[mirror] pmos_fingers = {pmos_fingers} must be even, "
-                        "so that a half leg has whole fingers")
     for name, (width, _, fingers) in sizes.items():
         check_width(name, width, fingers)
     for name in ("pmos_full", "nmos_full"):

@@ -3,7 +3,7 @@
 # ==============================================================================
 
 from noatun import pumpcheck
-from noatun.report import grid
+from noatun.report import grid, heading
 
 
 def results(pump_input, figures, currents, margins, early, loops, note):
@@ -59,11 +59,7 @@ def text(data):
     offset = data["offset"]
     title  = f"Charge pump of {data['source']}"
     return "\n".join([
-        f".. {data['note']}",
-        "",
-        title,
-        "=" * len(title),
-        "",
+        *heading(data["note"], title),
         f"The pump is sized from the loop of {sizing['loop_source']}, whose pump current is "
         f"{sizing['pump_current_a'] * 1e6:.3f} uA at the nominal code {sizing['nominal_code']}. "
         f"One unit leg and the reference carry {sizing['unit_current_a'] * 1e6:.3f} uA. "

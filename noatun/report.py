@@ -77,6 +77,11 @@ def grid(header, lines):
     return "\n".join([rule, line(header), rule, *map(line, lines), rule])
 
 
+def heading(note, title):
+    """The generator comment and the title of a text report."""
+    return [f".. {note}", "", title, "=" * len(title), ""]
+
+
 def text(data):
     loop_, filter_, parts = data["loop"], data["filter"], data["devices"]
     extremes = data["extremes"]
@@ -132,11 +137,7 @@ def text(data):
 
     title = f"Loop sizing of {data['source']}"
     return "\n".join([
-        f".. {data['note']}",
-        "",
-        title,
-        "=" * len(title),
-        "",
+        *heading(data["note"], title),
         f"The loop runs from a {loop_['reference_hz'] / 1e6:g} MHz reference with a divide "
         f"ratio of {loop_['divide']}. Table 1 lists the filter and loop figures at the "
         "typical corner, and the extremes over the corners and gains of Table 3.",
