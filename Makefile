@@ -9,8 +9,8 @@ PYTEST      := $(VENV)/bin/pytest
 KIT         := $(PDK_ROOT)/ihp-sg13g2
 KLAYOUT     := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
-DESIGN      := design/pfd.toml design/pump.toml
-CELLS       := nand2 dff pfd charge_pump
+DESIGN      := design/pfd.toml design/pump.toml design/bias.toml
+CELLS       := nand2 dff pfd charge_pump bias
 LAYOUTS     := $(CELLS:%=build/gds/%.gds)
 LOOPS       := reference pll
 SIZING      := $(LOOPS:%=build/sizing/%.json)
@@ -66,7 +66,8 @@ build/layout/%.centroid: build/gds/%.gds layout/centroid.py layout/%_pairs.toml
 	@mkdir -p build/layout
 	$(KLAYOUT) -r layout/centroid.py -rd gds=$< -rd cell=$* -rd pairs=layout/$*_pairs.toml -rd report=$@
 
-views: build/sizes.json $(SIZING) $(LAYOUTS) build/layout/charge_pump.centroid
+views: build/sizes.json $(SIZING) $(LAYOUTS) build/layout/charge_pump.centroid \
+       build/layout/bias.centroid
 
 # ------------------------------------------------------------------------------
 # Block checks
@@ -77,7 +78,11 @@ views: build/sizes.json $(SIZING) $(LAYOUTS) build/layout/charge_pump.centroid
 build/sizing/charge_pump.json: build/sizes.json design/pump.toml benches/pump.sp benches/offset.sp
 	$(NOATUN) pump design/pump.toml --build build
 
-reports: build/sizing/charge_pump.json
+# Reference loop, start-up and current runs of the bias cell
+build/sizing/bias.json: build/sizes.json design/bias.toml benches/bias.sp
+	$(NOATUN) bias design/bias.toml --build build
+
+reports: build/sizing/charge_pump.json build/sizing/bias.json
 
 # ------------------------------------------------------------------------------
 # Committed generated views

@@ -5,11 +5,15 @@ charge pump mismatch testbench
 
 .param code0=0 code1=0
 
-* Supply and reference
-* The reference is the unit current of the sizing tool's resized loop, until
-* the bias cell feeds the pump.
+* Supply, with reset low so that the preset divider is off
 vsup   vdd   0 {vdd}
-iref   iref  0 12.19u
+vreset reset 0 0
+vvco   ivco  vdd 0
+
+* The bias cell has a zero-current state as well, which a DC solution can
+* find, so its loop is started near the running point
+.nodeset v(xbias.x)=0.46 v(xbias.y)=0.46 v(xbias.vbp)={vdd - 0.6} v(xbias.vc)=0.6
++ v(xbias.st)=0 v(xbias.t)={vdd}
 
 * Control voltage and trim code
 vout   out   0 0.6
@@ -21,7 +25,8 @@ vsel   sel   0 0
 bup    up    0 v = {vdd}*v(sel)
 bdn    dn    0 v = {vdd}*(1 - v(sel))
 
-* Device
+* Devices
+xbias  reset iref ivco preset vdd 0 bias
 xdut   up dn pump0 pump1 iref out vdd 0 charge_pump
 
 .control
@@ -36,11 +41,13 @@ foreach code 0 1 2 3
   alterparam code1 = $&bit1
   reset
 
-  * Sweep, DN alone then UP alone, each over 0.3 V to 0.9 V
-  dc vout 0.3 0.9 0.01 vsel 0 1 1
+  * Sweep, DN alone then UP alone, each over 0.3 V to 0.9 V. Each sweep
+  * starts at 0.29 V and drops that point, because a point solved from
+  * scratch was found on a wrong solution of the bias cell's loop.
+  dc vout 0.29 0.9 0.01 vsel 0 1 1
   let count = length(v(out))/2
-  let idn = -i(vout)[0, count - 1]
-  let iup = i(vout)[count, 2*count - 1]
+  let idn = -i(vout)[1, count - 1]
+  let iup = i(vout)[count + 1, 2*count - 1]
 
   * Mismatch
   let mismatch = 100*abs(iup - idn)/(0.5*(iup + idn))
@@ -51,7 +58,7 @@ foreach code 0 1 2 3
   end
 
   * Currents at 0.6 V
-  let middle = (count - 1)/2
+  let middle = (count - 2)/2
   let up_middle = 1e6*iup[middle]
   let dn_middle = 1e6*idn[middle]
   echo "up_ua_code$code = $&up_middle"

@@ -125,7 +125,7 @@ A second reading of the plan and the specification gave the cases of Table 2. No
      - No cell makes the pump and VCO reference currents or the 0.6 V preset; a resistor bias moves the current to 0.7 times between 1.32 V and 1.08 V, beyond what eight band codes span with margin.
      - High
      - A bias cell with start-up and low supply dependence, feeding the pump and VCO benches instead of ideal sources.
-     - Not built yet (missing:cell:pll:bias).
+     - The bias cell (Table 4) and the rows bias_startup and bias_pump_supply of ``signoff run``; the pump bench is fed from the bias cell. The VCO bench that it must feed is not built yet (missing:cell:pll:bias).
    * - R5
      - 10 pF of probe on vctrl moves the reference filter's pole from 22 MHz to 3.8 MHz and its best phase margin from 56 to 18 degrees.
      - Medium
@@ -171,3 +171,58 @@ The charge pump was designed after the plan and changed some of its details. Tab
      - Medium
      - None yet. The row holds, and larger NMOS mirrors would add to the charge of P3, so the size is left to the fix of P3.
      - The pump_mismatch row of ``signoff run``, 30 samples at every corner.
+
+4 Bias Cell Design
+==================
+
+The bias cell was designed after the charge pump. Table 4 lists the cases that schematic runs of the bias cell showed, with the change each caused or the reason none was made.
+
+.. list-table:: Table 4. Findings of the bias cell design
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - A reference of the difference of two gate voltages over an rppd gives, by the square law and its weak-inversion form, a current that grows with temperature by 1.7 to 2.2 times over -40 C to 125 C, and falls with the wcs resistor, so the pump would run at about 60 % of its current at ss_cold. The mismatch of code 0 grows as the current falls, and was already 4.26 % at ss_cold with the full current.
+     - High
+     - A reference of one gate voltage over the rppd. MN1 runs near the point where its gate voltage at a fixed current does not move with temperature (0.46 V at tt for a 4 um channel), and the NMOS corners move that voltage the same way as the rppd corners move the resistor (ss with wcs, ff with bcs).
+     - ``noatun bias`` (Table 2 of build/sizing/bias.rst) gives the pump reference at every corner and compares it at tt with the hand calculation from the widths and the drawn resistor within 10 % (test_reference_current_agrees_with_hand_calculation).
+   * - A2
+     - The pull-up MPY takes its gate from the PMOS diode line, which is a positive path from vbp to y that bypasses x. Its gain at high frequency is the ratio of pull-up to diode current, 3, so a probe of the loop crossed 0 dB at 26 MHz with no margin at any corner.
+     - High
+     - MPY's gate is fed through an 80 kOhm rppd and a 0.8 pF PMOS capacitor, which removes that path above the pole of x.
+     - The loop .ac run of ``noatun bias``, broken at the gates of MNRA and MNRB at every corner and at 1.08 V and 1.32 V, must reach 45 deg (Table 1 of build/sizing/bias.rst); its break is tested on moved and missing gates.
+   * - A3
+     - The NMOS mirrors of 4 um length move their current by about 16 % per volt of drain voltage near 0.46 V of gate voltage. The drain of the pump reference follows the supply less the pump's reference diode, so the reference moved by about 4 % between 1.08 V and 1.32 V from the output alone.
+     - High
+     - Cascodes on MN1, MNR and both outputs, biased from the diode MNCB at about 0.6 V, which leave 0.2 V to 0.4 V across the mirror devices.
+     - The bias_pump_supply row of ``signoff run`` at every corner.
+   * - A4
+     - A strong start-up injector lifts x to about 0.7 V, MN1 then pulls y to 0 V, and the latch lets go with the loop off, so the reference falls back to zero and the latch does not fire again. A PMOS capacitor on x coupled x up on the 1 ns ramp and let the latch go before the loop ran. Both were seen at ss_cold.
+     - High
+     - Injectors of 0.15 um by 0.5 um into y and vc, no capacitor on x, and capacitors on st that lift it with the supply. A probe with injectors 2.7 times stronger and 4 times weaker still started at every corner.
+     - The bias_startup row of ``signoff run`` after a 1 ns and a 10 us ramp at every corner; the bench on a copy without injectors reports no start at tt (test_no_startup_copy_reports_no_start).
+   * - A5
+     - The latch fires while the supply rises. A reference that stops in a supply dip would stay off if the returning supply did not fire the latch again.
+     - Medium
+     - None needed. The capacitors on st lift it again with the returning supply, so the latch fires again. A schematic probe of dips to 0 V, 0.3 V, 0.5 V and 0.7 V for 1 us, returning in 1 ns or in 10 us, restarted at every corner.
+     - The bias_restart row of ``signoff run``: a dip to 0.4 V for 1 us that returns in 10 us, at every corner; a stand-in that stays off after a dip prints the whole window (test_no_restart_after_the_dip).
+   * - A6
+     - Without its injectors the reference still starts from leakage at ff_hot within about 0.9 us of the 1 ns ramp, so the start-up bench cannot tell the copy without injectors from the cell at that corner.
+     - Low
+     - None; leakage helps the start and the cell's own start is under 0.2 us.
+     - test_no_startup_copy_reports_no_start_at_fast_hot, a listed miss.
+   * - A7
+     - The bias cell holds 39 transistors, 21 of them in the three mirror rows with their dummies. With the 74 of the PFD and the 63 of the pump that leaves 44 of the 220 instance ceiling for the VCO, divider, clock buffer and the gate of the loop filter.
+     - High
+     - None yet; the count is stated so that the later blocks are sized against it, and the ceiling of section 7.3 of the architecture is the budget to revisit when the VCO and divider are drawn.
+     - Instance count of build/xschem/bias/bias.spice.
+   * - A8
+     - The bias loop also has a zero-current DC solution, which the DC sweeps of the pump bench can find.
+     - Medium
+     - The pump bench starts the bias loop near its running point with .nodeset on the inner nets x, y, vbp, vc, st and t. A netlist that lacks one of them fails the run.
+     - The pump_mismatch row of ``signoff run`` prints the UP and DN currents of every sample.

@@ -25,6 +25,7 @@ LAYERS = {
     "Metal4":    (50, 0),
     "NWell":     (31, 0),
     "pSD":       (14, 0),
+    "EXTBlock":  (111, 0),
     "Metal5":    (67, 0),
     "TopMetal1": (126, 0),
 }

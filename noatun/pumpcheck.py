@@ -12,6 +12,9 @@ from pathlib import Path
 from noatun import loop, loopcheck, ngspice, pump, schematic, sizing
 
 PUMP_DECK            = Path("benches") / "pump.sp"
+
+# Inner nets of the bias cell that the pump bench sets with .nodeset
+STARTED_NETS         = ("x", "y", "vbp", "vc", "st", "t")
 OFFSET_DECK          = Path("benches") / "offset.sp"
 TEMPLATE             = "replica_ac.sp.j2"
 
@@ -142,10 +145,10 @@ def figure(figures, name, where):
     return values[0]
 
 
-def pump_current(corner, netlist, predicted, folder):
+def pump_current(corner, netlists, predicted, folder):
     """UP and DN current at 0.6 V and the nominal code, from the pump bench."""
     try:
-        figures = ngspice.run_deck(PUMP_DECK, folder, header=header(corner, [netlist]),
+        figures = ngspice.run_deck(PUMP_DECK, folder, header=header(corner, netlists),
                                    figures=("up_ua", "dn_ua"))
     except ngspice.SimulationError as error:
         raise PumpCheckError(f"pump bench at {corner.name}: {error}") from None
@@ -189,12 +192,16 @@ def offset(corner, netlists, folder):
     return {name: figure(figures, name, where) for name in ("charge_fc", "settle_fc", "offset_ps")}
 
 
-def bench_reference(deck=PUMP_DECK):
-    """Reference current of the pump bench, in A."""
-    match = re.search(r"^iref\s+iref\s+0\s+(\S+?)u\s*$", Path(deck).read_text(), re.MULTILINE)
-    if not match:
-        raise PumpCheckError(f"{deck}: no line 'iref iref 0 <value>u'")
-    return float(match.group(1)) * 1e-6
+def ideal_bias(current, note):
+    """A bias cell that sinks exactly the given reference current, in A."""
+    nets = "".join(f"r{net} {net} vss 1g\n" for net in STARTED_NETS)
+    return (f"* {note}\n"
+            f"* Ideal reference in place of the bias cell, so that the pump is held\n"
+            f"* to its own prediction. The nets that the bench starts are tied off.\n"
+            f".subckt bias reset iref ivco preset vdd vss\n"
+            f"iref iref vss {current:.6e}\n"
+            f"{nets}"
+            f".ends\n")
 
 
 # ------------------------------------------------------------------------------
@@ -203,8 +210,10 @@ def bench_reference(deck=PUMP_DECK):
 
 def run_all(spec, netlist, broken, cells, figures, reference, runs, note):
     """Current, replica loop and offset runs, side by side."""
+    ideal = runs / "ideal_bias.spice"
+    ideal.write_text(ideal_bias(reference, note))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        currents = {corner.name: pool.submit(pump_current, corner, netlist,
+        currents = {corner.name: pool.submit(pump_current, corner, [ideal, netlist],
                                              figures["pump_current_a"],
                                              runs / "current" / corner.name)
                     for corner in spec.corners}
@@ -232,10 +241,7 @@ def check(pump_input, figures, build, note):
 
     spec = sizing.load(pump_input.loop)
     ideal, devices, _ = sizing.size(spec)
-    reference = bench_reference()
-    if abs(reference / figures["unit_current_a"] - 1) > 0.005:
-        raise PumpCheckError(f"{PUMP_DECK} feeds {reference * 1e6:g} uA, but the unit "
-                             f"current is {figures['unit_current_a'] * 1e6:.4g} uA")
+    reference = figures["unit_current_a"]
 
     broken = runs / "charge_pump_broken.spice"
     shutil.rmtree(runs, ignore_errors=True)

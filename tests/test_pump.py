@@ -43,7 +43,8 @@ def edit(folder, old, new, name="pump.toml"):
 
 def bench(tmp_path, standin, name="run"):
     return run_deck(PUMP_DECK, tmp_path / name,
-                    header=[*TYPICAL, f".include {CASES / standin}"])
+                    header=[*TYPICAL, f".include {CASES / 'bias_ideal.spice'}",
+                            f".include {CASES / standin}"])
 
 
 # ------------------------------------------------------------------------------
@@ -130,10 +131,20 @@ def test_fixed_filter_loop_is_refused(inputs):
         pump.size(pump.load(inputs / "pump.toml"))
 
 
-def test_bench_reference_is_the_unit_current(inputs):
+def test_ideal_bias_sinks_the_unit_current(inputs, tmp_path):
     _, figures = pump.size(pump.load(inputs / "pump.toml"))
-    assert pumpcheck.bench_reference(PUMP_DECK) == pytest.approx(figures["unit_current_a"],
-                                                                 rel=0.005)
+    standin = tmp_path / "ideal_bias.spice"
+    standin.write_text(pumpcheck.ideal_bias(figures["unit_current_a"], "test"))
+    deck = tmp_path / "sink.sp"
+    deck.write_text("ideal bias sink\n"
+                    "vsup vdd 0 1.2\n"
+                    "vmeter vdd iref 0\n"
+                    "xbias 0 iref ivco preset vdd 0 bias\n"
+                    ".control\nop\nlet sink = 1e6*i(vmeter)\necho \"sink_ua = $&sink\"\n"
+                    "quit\n.endc\n.end\n")
+    found = run_deck(deck, tmp_path / "run", header=[*TYPICAL, f".include {standin}"])
+    assert float(found["sink_ua"][0]) == pytest.approx(figures["unit_current_a"] * 1e6,
+                                                       rel=1e-5)
 
 
 # ------------------------------------------------------------------------------
