@@ -78,3 +78,166 @@ The pump bench was run on the extracted charge_pump at the supply crossings, fas
      - 23.16 to 23.90
 
 The replica loop margin was not run at the crossings.
+
+The pump bench feeds the pump from the bias cell since commit db7e2c1, and the bias cell's rppd sets the pump current, so the bench was run again with 30 mismatch samples at the supply crossings and at the crossings of passives against transistors. Each run took the extracted bias and charge_pump that ``signoff run`` wrote from the layout of commit db7e2c1, with the models, supply and temperature of the crossing and the seeds 1 to 30 (240 runs, 21.8 CPU minutes). The first runs of that set found 8.18 % at ss_cold and 1.32 V in sample 14, at the first point of the sweep only. That point was solved from scratch and fell on a wrong solution, since the same point reached from 0.34 V gave 2.01 %, so the bench now starts each sweep at 0.29 V and drops that point (doc/design_review.rst, A8). Table 3 lists the runs with that bench. Every sample met pump_mismatch (at most 5 %), and no corner was added.
+
+.. list-table:: Table 3. Pump figures fed from the bias cell at the crossings, worst of 30 samples
+   :header-rows: 1
+
+   * - Process
+     - rppd, cap_cmim
+     - Temperature (C)
+     - Supply (V)
+     - Worst mismatch (%)
+     - Sample
+     - UP current at 0.6 V, code 1 (uA)
+   * - ff
+     - bcs
+     - 125
+     - 1.08
+     - 2.97
+     - 12
+     - 22.39 to 24.70
+   * - ff
+     - bcs
+     - -40
+     - 1.08
+     - 3.17
+     - 12
+     - 22.14 to 24.95
+   * - ss
+     - wcs
+     - 125
+     - 1.32
+     - 2.20
+     - 12
+     - 21.92 to 24.01
+   * - ss
+     - wcs
+     - -40
+     - 1.32
+     - 3.06
+     - 12
+     - 21.69 to 24.36
+   * - ss
+     - bcs
+     - 125
+     - 1.08
+     - 4.14
+     - 9
+     - 28.34 to 30.79
+   * - ss
+     - bcs
+     - -40
+     - 1.08
+     - 2.98
+     - 12
+     - 26.58 to 29.57
+   * - ff
+     - wcs
+     - 125
+     - 1.32
+     - 3.49
+     - 12
+     - 16.74 to 18.66
+   * - ff
+     - wcs
+     - -40
+     - 1.32
+     - 3.31
+     - 12
+     - 17.75 to 20.22
+
+At the crossings of passives against transistors the pump current moves from -31 % to +26 % of the 24.37 uA of the design, because the bias reference is a gate voltage over an rppd, and the signed-off corners pair the slow NMOS with the high resistor. That range lies inside the loop's gain spread of 0.6 to 1.6 in design/pll.toml, which must also hold the VCO gain once the VCO is measured.
+
+3 Bias Cell
+===========
+
+The bias bench (benches/bias.sp) was run on the extracted bias cell of the layout of commit db7e2c1 at the supply crossings and at the crossings of passives against transistors (8 runs, 1.1 CPU minutes). Table 4 lists the figures of its rows bias_startup (at most 1000 ns), bias_restart (at most 1000 ns) and bias_pump_supply (at most 5 %), with the pump and VCO references at 1.08 V. Every row was met, and no corner was added.
+
+.. list-table:: Table 4. Bias figures at the crossings
+   :header-rows: 1
+
+   * - Process
+     - rppd, cap_cmim
+     - Temperature (C)
+     - Supply (V)
+     - Start-up (ns)
+     - Restart (ns)
+     - Pump reference change (%)
+     - Pump reference at 1.08 V (uA)
+     - VCO reference at 1.08 V (uA)
+   * - ff
+     - bcs
+     - 125
+     - 1.08
+     - 71.3
+     - 0.5
+     - 1.10
+     - 12.00
+     - 17.99
+   * - ff
+     - bcs
+     - -40
+     - 1.08
+     - 43.3
+     - 0.5
+     - 1.51
+     - 12.16
+     - 18.22
+   * - ss
+     - wcs
+     - 125
+     - 1.32
+     - 63.1
+     - 0.5
+     - 1.19
+     - 11.60
+     - 17.40
+   * - ss
+     - wcs
+     - -40
+     - 1.32
+     - 32.2
+     - 0.5
+     - 1.96
+     - 11.71
+     - 17.56
+   * - ss
+     - bcs
+     - 125
+     - 1.08
+     - 324.2
+     - 0.5
+     - 1.14
+     - 15.61
+     - 23.41
+   * - ss
+     - bcs
+     - -40
+     - 1.08
+     - 88.2
+     - 0.5
+     - 1.66
+     - 15.06
+     - 22.60
+   * - ff
+     - wcs
+     - 125
+     - 1.32
+     - 33.5
+     - 0.5
+     - 1.06
+     - 8.70
+     - 13.06
+   * - ff
+     - wcs
+     - -40
+     - 1.32
+     - 21.1
+     - 0.5
+     - 2.07
+     - 9.41
+     - 14.12
+
+A restart of 0.5 ns means that the reference was back above 90 % of its final value when the supply settled.

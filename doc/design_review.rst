@@ -222,7 +222,17 @@ The bias cell was designed after the charge pump. Table 4 lists the cases that s
      - None yet; the count is stated so that the later blocks are sized against it, and the ceiling of section 7.3 of the architecture is the budget to revisit when the VCO and divider are drawn.
      - Instance count of build/xschem/bias/bias.spice.
    * - A8
-     - The bias loop also has a zero-current DC solution, which the DC sweeps of the pump bench can find.
+     - The bias loop also has a zero-current DC solution, and the DC operating point of the pump bench with the bias cell needed gmin or source stepping in about half of the extracted runs. At ss_cold and 1.32 V (a crossing) ngspice fell back to a transient operating point, and in sample 14 the first point of the sweep, 0.3 V, gave 8.18 % where the same point reached from 0.34 V gave 2.01 %.
      - Medium
-     - The pump bench starts the bias loop near its running point with .nodeset on the inner nets x, y, vbp, vc, st and t. A netlist that lacks one of them fails the run.
-     - The pump_mismatch row of ``signoff run`` prints the UP and DN currents of every sample.
+     - The pump bench starts the bias loop near its running point with .nodeset on the inner nets x, y, vbp, vc, st and t, which a netlist must have or the run fails. Each sweep starts at 0.29 V and drops that point, so that every measured point is reached from a solved neighbour.
+     - The pump_mismatch row of ``signoff run``, and the crossing runs of doc/crossings.rst, Table 3.
+   * - A9
+     - The reference is a gate voltage over an rppd, so it holds its current only while the NMOS and the rppd move together, as they do at the signed-off corners. At the crossings of passives against transistors the pump reference moves to 15.6 uA (ss with bcs, 125 C) and 8.7 uA (ff with wcs, 125 C).
+     - Medium
+     - None; the pump current then lies between 0.69 and 1.26 times that of the design, inside the loop's gain spread of 0.6 to 1.6, which must also hold the VCO gain. pump_mismatch holds there (worst 4.14 % at ss with bcs, 125 C, 1.08 V).
+     - The crossing runs of doc/crossings.rst, Tables 3 and 4.
+   * - A10
+     - With the bias cell in the pump bench, a DC run of bias and pump costs 3.6 to 4.3 CPU s against about 2.8 s with the ideal reference, so the 150 runs of pump_mismatch take about 10 CPU minutes, and the same again in the copy of the pump_switch_narrowed fault, over the 8 minutes that section 7.3 of the architecture gives that fault. The bias bench adds 8.6 CPU s at each corner.
+     - Low
+     - None yet; a whole ``signoff run`` took 4 min 25 s of wall time and 30 min 53 s of CPU on 8 cores (commit db7e2c1 with the dip row), against 3 min 14 s and 18 min 42 s before the bias cell.
+     - Timed ``signoff run signoff/pll.toml``.
