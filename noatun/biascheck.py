@@ -56,25 +56,10 @@ class Margin:
 
 def broken_netlist(text):
     """The bias netlist with the diode mirror's gates on a port of their own."""
-    lines, found = [], []
-    for line in text.splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", bias.BIAS.name]:
-            words[1] = f"{bias.BIAS.name}_broken"
-            line = " ".join(words + ["y", "ya"])
-            found.append(words[1])
-        elif words and words[0] in DIODE_MIRROR:
-            if words[2] != "y":
-                raise BiasCheckError(f"{words[0]} has gate {words[2]}, not y")
-            words[2] = "ya"
-            line = " ".join(words)
-            found.append(words[0])
-        lines.append(line)
-    missing = {f"{bias.BIAS.name}_broken", *DIODE_MIRROR} - set(found)
-    if missing or len(found) != 1 + len(DIODE_MIRROR):
-        raise BiasCheckError(f"bias netlist lacks {', '.join(sorted(missing)) or 'a single copy'} "
-                             "of the loop's break points")
-    return "\n".join(lines) + "\n"
+    try:
+        return loopcheck.broken_netlist(text, bias.BIAS.name, DIODE_MIRROR, "y", "ya")
+    except loopcheck.LoopCheckError as error:
+        raise BiasCheckError(str(error)) from None
 
 
 def render_loop(corner, supply, netlist, note):
@@ -167,9 +152,7 @@ def check(bias_input, sizes, figures, build, note):
     broken = runs / "bias_broken.spice"
     broken.write_text(broken_netlist(netlist.read_text()))
 
-    saved = os.environ.get("PDK")
-    os.environ["PDK"] = ngspice.PDK_NAME
-    try:
+    with ngspice.kit_environment():
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             margins = [pool.submit(loop_margin, corner, supply, broken,
                                    runs / "loop" / f"{corner.name}_{supply:g}", note)
@@ -179,11 +162,6 @@ def check(bias_input, sizes, figures, build, note):
                        for corner in spec.corners}
             margins = [job.result() for job in margins]
             benches = {name: job.result() for name, job in benches.items()}
-    finally:
-        if saved is None:
-            del os.environ["PDK"]
-        else:
-            os.environ["PDK"] = saved
     return hand, margins, benches
 
 

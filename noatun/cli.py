@@ -93,6 +93,12 @@ def size(arguments):
         raise sizing.SizingError(f"{spec.source}: ngspice disagrees with the prediction "
                                  f"(runs in {runs})\n{text}")
 
+    write_report(folder, stem, data, text)
+
+
+def write_report(folder, stem, data, text):
+    """The JSON and text report of a check, and the text on stdout."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{stem}.json").write_text(json.dumps(data, indent=1) + "\n")
     (folder / f"{stem}.rst").write_text(text)
@@ -109,12 +115,7 @@ def pump_runs(arguments):
     missed       = pumpcheck.failures(currents, margins, loops)
     if missed:
         raise pumpcheck.PumpCheckError(f"{pump_input.source}: " + "; ".join(missed) + f"\n{text}")
-
-    folder = Path(arguments.build) / "sizing"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "charge_pump.json").write_text(json.dumps(data, indent=1) + "\n")
-    (folder / "charge_pump.rst").write_text(text)
-    print(text, end="")
+    write_report(Path(arguments.build) / "sizing", "charge_pump", data, text)
 
 
 def bias_runs(arguments):
@@ -127,12 +128,7 @@ def bias_runs(arguments):
     missed          = biascheck.failures(hand, margins, benches)
     if missed:
         raise biascheck.BiasCheckError(f"{bias_input.source}: " + "; ".join(missed) + f"\n{text}")
-
-    folder = Path(arguments.build) / "sizing"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "bias.json").write_text(json.dumps(data, indent=1) + "\n")
-    (folder / "bias.rst").write_text(text)
-    print(text, end="")
+    write_report(Path(arguments.build) / "sizing", "bias", data, text)
 
 
 def characterise(arguments):

@@ -87,6 +87,29 @@ def render(point, resistor, c1, c2, note):
 # Measurement
 # ------------------------------------------------------------------------------
 
+def broken_netlist(text, cell, devices, net, injected):
+    """The netlist of cell with the gates of devices moved from net to a new port."""
+    lines, found = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            words[1] = f"{cell}_broken"
+            line = " ".join(words + [net, injected])
+            found.append(words[1])
+        elif words and words[0] in devices:
+            if words[2] != net:
+                raise LoopCheckError(f"{words[0]} has gate {words[2]}, not {net}")
+            words[2] = injected
+            line = " ".join(words)
+            found.append(words[0])
+        lines.append(line)
+    missing = {f"{cell}_broken", *devices} - set(found)
+    if missing or len(found) != 1 + len(devices):
+        raise LoopCheckError(f"{cell} netlist lacks {', '.join(sorted(missing)) or 'a single copy'} "
+                             "of the loop's break points")
+    return "\n".join(lines) + "\n"
+
+
 def read_return_ratio(raw, output, injected):
     """Frequencies and the return ratio -output/injected of an .ac raw file."""
     raw = Path(raw)

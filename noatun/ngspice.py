@@ -61,7 +61,8 @@ def _kit_spiceinit():
 
 
 @contextmanager
-def _kit_environment():
+def kit_environment():
+    """PDK set to the kit for the span of the block, as the kit's .spiceinit needs."""
     saved = os.environ.get("PDK")
     os.environ["PDK"] = PDK_NAME
     try:
@@ -132,7 +133,7 @@ def run_deck(deck, run_folder, *, header=(), figures=(), seed=DEFAULT_SEED,
     runner = SimRunner(simulator=NGspiceSimulator, parallel_sims=1,
                        timeout=hang_guard_s, output_folder=run_folder,
                        cwd=run_folder)
-    with _kit_environment():
+    with kit_environment():
         runner.run_now(source, run_filename=f"{deck.stem}.sp", exe_log=True)
     task = runner.completed_tasks[-1]
 

@@ -88,25 +88,10 @@ def header(corner, netlists):
 
 def broken_netlist(text):
     """The pump netlist with the amplifier's replica inputs on a port of their own."""
-    lines, found = [], []
-    for line in text.splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", pump.CHARGE_PUMP.name]:
-            words[1] = f"{pump.CHARGE_PUMP.name}_broken"
-            line = " ".join(words + ["rep", "repa"])
-            found.append(words[1])
-        elif words and words[0] in INPUT_DEVICES:
-            if words[2] != "rep":
-                raise PumpCheckError(f"{words[0]} has gate {words[2]}, not rep")
-            words[2] = "repa"
-            line = " ".join(words)
-            found.append(words[0])
-        lines.append(line)
-    missing = {f"{pump.CHARGE_PUMP.name}_broken", *INPUT_DEVICES} - set(found)
-    if missing or len(found) != 1 + len(INPUT_DEVICES):
-        raise PumpCheckError(f"pump netlist lacks {', '.join(sorted(missing)) or 'a single copy'} "
-                             "of the replica loop's break points")
-    return "\n".join(lines) + "\n"
+    try:
+        return loopcheck.broken_netlist(text, pump.CHARGE_PUMP.name, INPUT_DEVICES, "rep", "repa")
+    except loopcheck.LoopCheckError as error:
+        raise PumpCheckError(str(error)) from None
 
 
 def render_replica(corner, code, control, state, netlist, reference, note):
@@ -251,16 +236,9 @@ def check(pump_input, figures, build, note):
 
     # Each run sets PDK for its own span and restores it after, which races
     # between threads unless it is already set to the same value.
-    saved = os.environ.get("PDK")
-    os.environ["PDK"] = ngspice.PDK_NAME
-    try:
+    with ngspice.kit_environment():
         currents, margins, early = run_all(spec, netlist, broken, cells, figures, reference,
                                            runs, note)
-    finally:
-        if saved is None:
-            del os.environ["PDK"]
-        else:
-            os.environ["PDK"] = saved
 
     # The prediction takes the measured current, so that the run checks the
     # algebra on the block's own figure; its sign is held by the current check.
