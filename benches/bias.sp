@@ -1,6 +1,6 @@
 bias cell start-up and supply testbench
 * ==============================================================================
-* bias.sp  Start-up after two supply ramps, currents over supply and temperature
+* bias.sp  Start-up, restart and reference currents over supply and temperature
 * ==============================================================================
 
 .param ramp=1n reset_level=0 level={vdd}
