@@ -55,7 +55,7 @@ tables: $(VENV)/.installed
 # Layout
 # ------------------------------------------------------------------------------
 
-build/gds/%.gds: layout/%.py layout/common.py build/sizes.json
+build/gds/%.gds: layout/%.py layout/common.py layout/rows.py build/sizes.json
 	@mkdir -p build/gds
 	$(KLAYOUT) -r $< -rd sizes=build/sizes.json -rd out=$@
 
