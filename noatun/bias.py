@@ -2,7 +2,6 @@
 # bias.py  Bias cell topology, sizing input and device sizes
 # ==============================================================================
 
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -156,9 +155,8 @@ def load(path):
     data = design.read_toml(path, BiasError)
     try:
         kit = design.check_kit(data)
-        if not isinstance(data.get("pump"), str) or not data["pump"]:
-            raise BiasError("missing field pump, the pump sizing input whose reference "
-                            "current the cell makes")
+        design.check_reference(data, "pump", "the pump sizing input whose reference "
+                               "current the cell makes")
         groups = {name: design.check_group(data, name, fields, check_value)
                   for name, fields in SECTIONS.items()}
         design.check_unknown(data, ["kit", "pump", *SECTIONS])
@@ -174,16 +172,8 @@ def load(path):
 
 
 def check_value(group, field, value):
-    label = f"[{group}] {field} = {value!r}"
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise BiasError(f"{label} is not a number")
-    if (group, field) in SIGNED:
-        return float(value)
-    if value <= 0:
-        raise BiasError(f"{label} must be positive")
-    if (group, field) in COUNTS and value != int(value):
-        raise BiasError(f"{label} must be a whole number")
-    return float(value)
+    return design.check_number(group, field, value, signed=(group, field) in SIGNED,
+                               whole=(group, field) in COUNTS)
 
 
 # ------------------------------------------------------------------------------

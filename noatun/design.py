@@ -114,6 +114,25 @@ def check_group(data, name, fields, check=None):
     return sizes
 
 
+def check_number(group, field, value, zero=False, signed=False, whole=False):
+    """A finite number; positive unless zero or signed allows more."""
+    label = f"[{group}] {field} = {value!r}"
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DesignError(f"{label} is not a number")
+    if not signed and (value < 0 or value == 0 and not zero):
+        raise DesignError(f"{label} must be positive")
+    if whole and value != int(value):
+        raise DesignError(f"{label} must be a whole number")
+    return float(value)
+
+
+def check_reference(data, field, purpose):
+    """The name of another sizing input that this one reads."""
+    if not isinstance(data.get(field), str) or not data[field]:
+        raise DesignError(f"missing field {field}, {purpose}")
+    return data[field]
+
+
 def check_size(group, field, value):
     label = f"[{group}] {field} = {value!r}"
     if isinstance(value, bool) or not isinstance(value, (int, float)):

@@ -2,7 +2,6 @@
 # pump.py  Charge pump topology, sizing input and device sizes
 # ==============================================================================
 
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -167,8 +166,7 @@ def load(path):
     data = design.read_toml(path, PumpError)
     try:
         kit = design.check_kit(data)
-        if not isinstance(data.get("loop"), str) or not data["loop"]:
-            raise PumpError("missing field loop, the loop sizing input of the pump current")
+        design.check_reference(data, "loop", "the loop sizing input of the pump current")
         groups = {}
         for name, fields in SECTIONS.items():
             if fields is None:
@@ -190,12 +188,7 @@ def load(path):
 
 
 def check_value(group, field, value):
-    label = f"[{group}] {field} = {value!r}"
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise PumpError(f"{label} is not a number")
-    if value < 0 or value == 0 and field != "nominal_code":
-        raise PumpError(f"{label} must be positive")
-    return float(value)
+    return design.check_number(group, field, value, zero=field == "nominal_code")
 
 
 # ------------------------------------------------------------------------------
