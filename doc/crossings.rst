@@ -77,7 +77,7 @@ The pump bench was run on the extracted charge_pump at the supply crossings, fas
      - 29
      - 23.16 to 23.90
 
-The replica loop margin was not run at the crossings.
+The replica loop margin was not run at the crossings. Tables 2 and 3 were made on the charge pump before its source holds, drivers, floor follower and reference switch (doc/design_review.rst, P3 and P6), and the pump of this revision has not been run at the crossings yet.
 
 The pump bench feeds the pump from the bias cell since commit db7e2c1, and the bias cell's rppd sets the pump current, so the bench was run again with 30 mismatch samples at the supply crossings and at the crossings of passives against transistors. Each run took the extracted bias and charge_pump that ``signoff run`` wrote from the layout of commit db7e2c1, with the models, supply and temperature of the crossing and the seeds 1 to 30 (240 runs, 21.8 CPU minutes). The first runs of that set found 8.18 % at ss_cold and 1.32 V in sample 14, at the first point of the sweep only. That point was solved from scratch and fell on a wrong solution, since the same point reached from 0.34 V gave 2.01 %, so the bench now starts each sweep at 0.29 V and drops that point (doc/design_review.rst, A8). Table 3 lists the runs with that bench. Every sample met pump_mismatch (at most 5 %), and no corner was added.
 

@@ -115,7 +115,7 @@ A second reading of the plan and the specification gave the cases of Table 2. No
      - DN held on pulls vctrl to 0 V, where the replica amplifier turns the pump off, so the loop stays there until reset.
      - High
      - A minimum bias of the output devices that the amplifier cannot remove; runs from vctrl at 0 V and at vdd with reset low that must lock.
-     - Not built yet (missing:cell:charge_pump:rail_relock, missing:cell:pll:relock_from_rails).
+     - The floor follower of P6. The pump_rail_current row (UP at 0 V and DN at vdd, every code, 30 samples at every corner) and the pump_recovery row (benches/recovery.sp) of ``signoff run``. The PLL runs from the rails are not built yet (missing:cell:pll:relock_from_rails).
    * - R3
      - With vctrl at vdd the VCO may exceed 2 GHz, the divider misses edges and the loop stays at vdd.
      - High
@@ -131,6 +131,43 @@ A second reading of the plan and the specification gave the cases of Table 2. No
      - Medium
      - A stated largest load on vctrl, with the filter isolated from the pin or sized for it, and a track run with that load.
      - Pole and margin recomputed from R = 7.96 kOhm, C1 = 10 pF, C2 = 1 pF and 11 pF; the track run is not built yet (missing:cell:loop_filter:vctrl_load).
+
+The changed plan was read once more for faults between the parts, at limits and mode changes, and against the CI budget. Table 2a lists those cases.
+
+.. list-table:: Table 2a. Findings of the third reading
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - With the pin isolated outside reset, a track bench that reads vctrl sees the calibration force or a floating pin, so the control voltage and ripple rows measure a constant.
+     - High
+     - The filter node filt is a port of the loop filter, labelled in the PLL top cell and read by the track bench; a test on a node that does not move must fail.
+     - Not built yet (loop filter and track bench, missing:cell:loop_filter and missing:cell:pll).
+   * - N2
+     - A rail figure taken at 0.05 V still shows about half the current of a triode sink, while at exactly 0 V an amplifier offset of a millivolt turns the pump off.
+     - High
+     - The rail currents are taken at exactly 0 V and at vdd, in every mismatch sample, and a transient of the pump on the loop filter must return from each rail.
+     - The pump_rail_current row (at least 25 %; least 73.3 % at ff_hot, sample 25) and the pump_recovery row (at most 500 ns; longest 195.9 ns at ff_hot, from vdd) of the whole ``signoff run`` of this change; the bench figures are held against stand-ins of known rail current and recovery time (tests/test_pump_rails.py).
+   * - N3
+     - At ss the in-lock reset pulse is 651 ps, so 5 % of pump mismatch alone gives 33 ps, and leakage offsets the lock by its ratio to the pump current times 5 ns.
+     - High
+     - The offset of pfd, bias and pump under 30 samples at tt, ss_cold and ff_hot is a row of its own (40 ps), and the leakage of the pump's off switches at ff_hot another (0.05 % of the smallest pump current).
+     - The pump_offset row of ``signoff run`` (worst +32.1 ps, ss_cold sample 5; its window is open, P10) and the pump_leakage row (open, P7). The pin gate of the loop filter is not in the offset bench yet (missing:cell:loop_filter).
+   * - N4
+     - A held code that runs 30 % fast at another temperature reaches 2.5 GHz at vdd, while a ceiling read only at the calibrating corner shows 1.95 GHz.
+     - High
+     - The ceiling row takes the largest frequency at vdd over the calibrated code and every held code at the other ends.
+     - Not built yet (VCO bench, missing:cell:vco).
+   * - N5
+     - The offset samples and the held voltages add 70 to 110 CPU minutes to CI.
+     - Medium
+     - Runs priced one by one, the offset window cut to the shortest that settles, held voltages read from one tuning curve per code and end.
+     - The 90 extracted offset runs of 61 ns took 41 to 68 CPU s each at a 5 ps limit (a 2 ps limit moved ss_cold by 0.05 ps, a 10 ps limit by 2.9 ps). The window does not settle every sample at ss_cold (P10). The held voltages come with the VCO.
 
 3 Charge Pump Design
 ====================
@@ -159,18 +196,42 @@ The charge pump was designed after the plan and changed some of its details. Tab
    * - P3
      - With ref and fb in phase, the pump's mirror sources float while their switches are off and draw charge from the output, and the switching kicks the NMOS gate line by about 50 mV, which the replica loop takes about 100 ns to restore. The schematic of pfd and charge_pump at tt left 2.41 fC in the period ending at 102 ns (-99 ps of static phase offset) and 2.58 fC at 152 ns, beyond the 40 ps of the project's offset row.
      - High
-     - None yet. The kick is the larger part, since an ideal 20 pF on both gate lines left -1.3 fC. The offset row of PFD and pump under mismatch and its fix come with the rail and offset step (missing:cell:charge_pump:offset).
-     - The early look of ``noatun pump`` (benches/offset.sp, 102 ns at tt), held against an ideal PFD and pump of known charge (test_offset_bench_against_hand_value).
+     - A series pair per leg (MPH gated by the DN drive, MNH by the UP drive) joins the PMOS and NMOS mirror sources while UP and DN are both off, so that neither source floats into conduction. That brought the schematic at code 1 from +2.68 fC (tt), +3.53 fC (ss_cold) and -0.75 fC (ff_hot) to +1.84, +2.71 and +1.44 fC, settled within three periods. What remained followed the difference of the UP and DN drive widths, which the UP inverter and the DN transmission gate moved from -7 ps to +42 ps over the corners; three inverters for UP and two for DN, with the same first stage, left +1.28, +1.66 and +1.05 fC, and UP switches of 4 um instead of 8 um +0.46, +0.66 and +0.40 fC. A switch of the same width in front of the reference diode (MPSR) keeps the mirror ratio, which the narrower switches had moved by up to -11.7 % at ss_cold.
+     - The pump_offset row of ``signoff run`` (P10); the offset bench is held against an ideal PFD and pump of known charge (test_offset_bench_against_ideal_pfd_and_pump).
    * - P4
-     - The pump holds 63 transistors, 18 of them in the two mirror rows with their dummies. With the 74 of the PFD that leaves 83 of the 220 instance ceiling for the VCO, divider, clock buffer and bias.
-     - Medium
-     - None; the count is stated so that the later blocks are sized against it.
+     - The pump holds 80 transistors, 18 of them in the two mirror rows with their dummies; the holds, drivers, floor and MPSR of P3 and P6 added 17. With the 74 of the PFD and the 39 of the bias cell that leaves 87 of the 280 instance ceiling, against the 55 of the VCO, 45 of the divider and clock buffer and 4 of the pin gate.
+     - High
+     - The pump takes 17 from the share of the divider and clock buffer, which falls to 28; the divider step states where its count comes from or takes it from the VCO.
      - Instance count of build/xschem/charge_pump/charge_pump.spice.
    * - P5
      - The worst of the 150 extracted samples of pump_mismatch was 4.35 % (ff_cold, sample 29, code 0), against 2.87 % for the schematic, because the extracted netlist draws each finger apart. Its mismatch is flat over 0.3 V to 0.9 V, so it comes from the mirrors, not from the amplifier offset. NMOS mirrors of 8 um by 8 um brought the schematic's worst to 2.52 %, while PMOS mirrors of other lengths at the same area did not help.
      - Medium
-     - None yet. The row holds, and larger NMOS mirrors would add to the charge of P3, so the size is left to the fix of P3.
+     - None. The row holds; with the changes of P3 and P6 the worst of the 150 extracted samples is 2.53 % (ff_hot, sample 17).
      - The pump_mismatch row of ``signoff run``, 30 samples at every corner.
+   * - P6
+     - With the output at vdd the replica cannot follow, the amplifier pulls nbias to about 0.2 V, and the DN current falls to 20 % to 28 % of its value at 0.6 V (schematic, code 0 to 3); an amplifier offset in the other sense turns it off.
+     - High
+     - A floor follower MNF from vdd to nbias, whose gate sits one diode above MNFB. MNFB runs at a quarter of the unit current and a sixth of the mirror density, so the floor lies far enough below the working nbias that the nominal mismatch moved by under 0.1 % at tt and ff_hot; floors at a half or a third of the density raised it to 4.0 % and 1.3 % at ff_hot.
+     - The pump_rail_current row, least 73.3 % in 150 extracted samples (ff_hot, sample 25), and the pump_recovery row.
+   * - P7
+     - With UP and DN off, the off switches leak into the output at ff_hot: 188 nA to 205 nA at 0 V and 31 nA to 59 nA at vdd over the codes (schematic), 1.66 % of the 12 uA of code 0 after extraction, against 0.05 %. A PMOS of 0.13 um leaks about 12 nA per um there with 1.32 V across it and an NMOS about 8 nA per um, so one unit leg alone exceeds the row.
+     - High
+     - None found. Three attempts on the schematic: as drawn before (8 um UP switches, no holds) 1.7 %; with the holds and 4 um switches 1.75 %, where the holds let the off legs' UP switches leak through their NMOS mirrors; UP switches of 0.5 um length 0.60 %, which spread the in-phase charge over the corners to 1.15 fC and raised the mismatch at ff_hot to 1.9 %. At 0.6 V the leakage is 24 nA to 53 nA.
+     - The pump_leakage row of ``signoff run`` (ff_hot), open in signoff/pending; the bench figure is held against stand-ins of known leakage (tests/test_pump_rails.py).
+   * - P8
+     - The narrower UP switches drop more voltage than the reference diode sees, and the pump current with the ideal unit reference fell to -11.7 % of the prediction at ss_cold.
+     - Medium
+     - MPSR, a switch of the replica's width that is always on, in front of the reference diode MPR. The currents now lie within -0.5 % to +1.9 % of the prediction.
+     - ``noatun pump`` (Table 1 of build/sizing/charge_pump.rst), within 10 %.
+   * - P9
+     - The switching edges of the sources kick the gate lines, so the pump delivers less than its DC current within a pulse. With fb late by 20 ps, 100 ps, 500 ps and 1000 ps at tt (schematic, code 1) the charge grew by 0.14, 1.13, 5.98 and 12.73 fC, against 22.5 uA times the width difference, 0.45, 2.22, 11.3 and 22.5 fC.
+     - High
+     - None yet. The loop gain near lock is about half of that of the sizing tool, at the lower end of its gain spread of 0.6 to 1.6, and must be measured with the VCO (missing:sizing:block_check). Decoupling of the gate lines is the likely fix.
+     - test_offset_change_against_hand_calculation, a listed miss.
+   * - P10
+     - The offset bench does not settle every sample within its 61 ns at ss_cold. Without a clear of the PFD at the start, two ss_cold samples found no operating point and sample 16 read -40.9 ps; with the clear it read +10.6 ps, and run for 201 ns -13.9 ps without the clear and -4.7 ps with it. nbias still moved by 0.5 mV between 40 ns and 200 ns. The PFD's own UP minus DN width spread from -44 ps to +24 ps over the ss_cold samples, the larger part of the spread.
+     - The bench clears the PFD for its operating point. With that, the 90 extracted samples read -6.7 ps mean with 6.4 ps deviation at tt (-20.3 ps to +7.8 ps), +2.6 ps and 14.7 ps at ss_cold (-25.3 ps to +32.1 ps) and -4.2 ps and 3.4 ps at ff_hot (-10.9 ps to +1.2 ps), all within 40 ps, from the extracted netlists of the whole ``signoff run`` of this change with the bench's deck run in ngspice outside signoff on each seed. A window or start that settles every sample within the CI budget is still open (missing:study:offset_window).
+     - The pump_offset row of ``signoff run``.
 
 4 Bias Cell Design
 ==================

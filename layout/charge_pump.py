@@ -39,12 +39,14 @@ MIRRORS = {
 
 # Other rows, left to right
 AUXILIARY = {
-    "aux_p": (rows.TAP, "MPR", "MPB", rows.TAP, "MPO0", "MPP0", "MPN0", "MPE0", "MPO1", "MPP1", "MPN1",
-              "MPE1", "MPI", "MPG", rows.TAP, "MPS2", "MPS1", "MPSU", "MPSX", rows.TAP, "MPT", "MPIA",
-              "MPIB", rows.TAP, "MPOA", "MPLA", "MPLB", "MPOB", rows.TAP),
+    "aux_p": (rows.TAP, "MPSR", "MPR", "MPB", rows.TAP, "MPO0", "MPP0", "MPN0", "MPE0", "MPO1", "MPP1", "MPN1",
+              "MPE1", "MPVA", "MPVB", "MPVC", "MPWA", "MPWB", rows.TAP, "MPH2", "MPH1", "MPHU", "MPS2",
+              "MPS1", "MPSU", "MPSX", rows.TAP, "MPT", "MPIA", "MPIB", rows.TAP, "MPOA", "MPLA", "MPLB",
+              "MPOB", "MPF", rows.TAP),
     "aux_n": (rows.TAP, "MNB", rows.TAP, "MNO0", "MNP0", "MNN0", "MNE0", "MNO1", "MNP1", "MNN1", "MNE1",
-              "MNI", "MNG", rows.TAP, "MNS2", "MNS1", "MNSU", "MNSX", rows.TAP, "MNT", rows.TAP, "MNIA",
-              "MNIB", "MNLA", "MNOA", "MNLC", "MNOC", rows.TAP),
+              "MNVA", "MNVB", "MNVC", "MNWA", "MNWB", rows.TAP, "MNH2", "MNH1", "MNHU", "MNS2", "MNS1",
+              "MNSU", "MNSX", rows.TAP, "MNT", rows.TAP, "MNIA", "MNIB", "MNLA", "MNOA", "MNLC", "MNOC",
+              "MNFT", "MNF", rows.TAP, "MNFB", rows.TAP),
 }
 ANCHORS        = {"aux_p": "MPSX", "aux_n": "MNSX"}
 
@@ -77,7 +79,7 @@ TIE_CHANNEL    = "source_n"
 PLATE_CHANNEL  = "strip_p"
 PORTS = {
     "up":    "gate_p",
-    "dn":    "strip_p",
+    "dn":    "gate_p",
     "pump0": "gate_p",
     "pump1": "gate_p",
     "iref":  "source_p",

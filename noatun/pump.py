@@ -23,7 +23,11 @@ SECTIONS = {
     "amplifier":    ("p_tail_ratio", "n_tail_ratio", "n_pair_w_um", "n_pair_l_um",
                      "p_pair_w_um", "p_pair_l_um", "p_load_w_um", "p_load_l_um",
                      "n_load_w_um", "n_load_l_um"),
-    "logic":        ("wn_um", "wp_um", "drive_wn_um", "drive_wp_um", "l_um"),
+    "logic":        ("wn_um", "wp_um", "l_um"),
+    "driver":       ("first_wn_um", "first_wp_um", "up_middle_wn_um", "up_middle_wp_um",
+                     "up_last_wn_um", "up_last_wp_um", "dn_last_wn_um", "dn_last_wp_um"),
+    "hold":         ("w_um", "l_um"),
+    "floor":        ("current_ratio", "density_ratio", "follower_w_um", "follower_l_um"),
     "compensation": ("capacitance_pf", "resistance_kohm", "resistor_width_um"),
 }
 
@@ -50,13 +54,21 @@ def cmim(name, nets, size):
 # NMOS gates (nbias); the PMOS gates follow the reference diode. Each mirror row
 # is common-centroid about the replica device, in the order
 # dummy, leg 2, leg 1, unit, replica, unit, leg 1, leg 2, dummy.
+#
+# While UP and DN are both off, each leg joins its PMOS and NMOS mirror sources
+# through a series pair, so that neither source floats into conduction and
+# drains its charge into the output. The floor follower MNF keeps nbias at the
+# gate voltage of MNFB, so that the amplifier can't switch the NMOS legs off
+# when the control voltage reaches vdd and the replica can no longer follow.
 
 CHARGE_PUMP = Cell(
     name    = "charge_pump",
     ports   = ports("up:in dn:in pump0:in pump1:in iref:inout out:inout vdd:inout vss:inout"),
     devices = (
-        # reference diode
-        pmos("MPR",   "iref  iref  vdd   vdd", "pmos_full"),
+        # reference diode, behind a switch like those of the legs so that the
+        # drop across the switches does not move the mirror ratio
+        pmos("MPSR",  "pr    vss   vdd   vdd", "replica_up_switch"),
+        pmos("MPR",   "iref  iref  pr    vdd", "pmos_full"),
         # replica slice
         pmos("MPSX",  "px    vss   vdd   vdd", "replica_up_switch"),
         pmos("MPX",   "rep   iref  px    vdd", "pmos_full"),
@@ -88,11 +100,25 @@ CHARGE_PUMP = Cell(
         pmos("MPDR",  "vdd   vdd   vdd   vdd", "pmos_half"),
         nmos("MNDL",  "vss   vss   vss   vss", "nmos_half"),
         nmos("MNDR",  "vss   vss   vss   vss", "nmos_half"),
-        # UP inverter and the DN gate that matches its delay
-        nmos("MNI",   "upb   up    vss   vss", "drive_n"),
-        pmos("MPI",   "upb   up    vdd   vdd", "drive_p"),
-        nmos("MNG",   "dnd   vdd   dn    vss", "drive_n"),
-        pmos("MPG",   "dnd   vss   dn    vdd", "drive_p"),
+        # source holds, on while UP and DN are both off
+        pmos("MPHU",  "pu    dnd   hu    vdd", "hold"),
+        nmos("MNHU",  "hu    upb   nu    vss", "hold"),
+        pmos("MPH1",  "p1    dnd   h1    vdd", "hold"),
+        nmos("MNH1",  "h1    upb   n1    vss", "hold"),
+        pmos("MPH2",  "p2    dnd   h2    vdd", "hold_double"),
+        nmos("MNH2",  "h2    upb   n2    vss", "hold_double"),
+        # UP driver of three inverters and DN driver of two, each with the
+        # same first stage
+        nmos("MNVA",  "upx   up    vss   vss", "first_n"),
+        pmos("MPVA",  "upx   up    vdd   vdd", "first_p"),
+        nmos("MNVB",  "upy   upx   vss   vss", "up_middle_n"),
+        pmos("MPVB",  "upy   upx   vdd   vdd", "up_middle_p"),
+        nmos("MNVC",  "upb   upy   vss   vss", "up_last_n"),
+        pmos("MPVC",  "upb   upy   vdd   vdd", "up_last_p"),
+        nmos("MNWA",  "dnx   dn    vss   vss", "first_n"),
+        pmos("MPWA",  "dnx   dn    vdd   vdd", "first_p"),
+        nmos("MNWB",  "dnd   dnx   vss   vss", "dn_last_n"),
+        pmos("MPWB",  "dnd   dnx   vdd   vdd", "dn_last_p"),
         # trim bit 0
         nmos("MNE0",  "en0b  pump0 vss   vss", "logic_n"),
         pmos("MPE0",  "en0b  pump0 vdd   vdd", "logic_p"),
@@ -130,6 +156,11 @@ CHARGE_PUMP = Cell(
         pmos("MPIB",  "nbias out   tp    vdd", "p_pair"),
         nmos("MNLA",  "pa    pa    vss   vss", "n_load"),
         nmos("MNOA",  "nbias pa    vss   vss", "n_load"),
+        # floor of nbias
+        pmos("MPF",   "fg    iref  vdd   vdd", "floor_source"),
+        nmos("MNFT",  "fg    fg    fm    vss", "floor_diode"),
+        nmos("MNFB",  "fm    fm    vss   vss", "floor_bottom"),
+        nmos("MNF",   "vdd   fg    nbias vss", "floor_follower"),
         # compensation from nbias to the replica drain
         cmim("CM",    "nbias zm",        "compensation_c"),
         rppd("RZ",    "zm    rep   vss", "compensation_r"),
@@ -230,6 +261,7 @@ def classes(pump_input, unit):
     """Size of every size class: model kind, total width, length, fingers."""
     mirror, switch = pump_input.groups["mirror"], pump_input.groups["switch"]
     amplifier, logic = pump_input.groups["amplifier"], pump_input.groups["logic"]
+    driver, hold, floor = (pump_input.groups[name] for name in ("driver", "hold", "floor"))
     compensation = pump_input.groups["compensation"]
     microamps = unit * 1e6
 
@@ -238,6 +270,10 @@ def classes(pump_input, unit):
     pmos_fingers = int(mirror["pmos_fingers"])
     nmos_full = on_grid(microamps / mirror["nmos_ua_per_um"], 2 * GRID)
     pmos_full = on_grid(microamps / mirror["pmos_ua_per_um"], 2 * pmos_fingers * GRID)
+
+    # The follower carries the amplifier's whole pull-down at the floor, the
+    # sum of both tails, at the density of the diode above MNFB.
+    pulled_down = amplifier["p_tail_ratio"] + amplifier["n_tail_ratio"]
     sizes = {
         "pmos_full":        (pmos_full,     mirror["pmos_l_um"], pmos_fingers),
         "pmos_half":        (pmos_full / 2, mirror["pmos_l_um"], pmos_fingers // 2),
@@ -249,8 +285,22 @@ def classes(pump_input, unit):
         "replica_up_switch": (switch["replica_up_w_um"], switch["l_um"], 1),
         "replica_dn_switch": (switch["replica_dn_w_um"], switch["l_um"], 1),
         "dn_switch_double": (2 * switch["dn_w_um"], switch["l_um"], 2),
-        "drive_n":          (logic["drive_wn_um"], logic["l_um"], 1),
-        "drive_p":          (logic["drive_wp_um"], logic["l_um"], 1),
+        "first_n":          (driver["first_wn_um"], logic["l_um"], 1),
+        "first_p":          (driver["first_wp_um"], logic["l_um"], 1),
+        "up_middle_n":      (driver["up_middle_wn_um"], logic["l_um"], 1),
+        "up_middle_p":      (driver["up_middle_wp_um"], logic["l_um"], 1),
+        "up_last_n":        (driver["up_last_wn_um"], logic["l_um"], 1),
+        "up_last_p":        (driver["up_last_wp_um"], logic["l_um"], 1),
+        "dn_last_n":        (driver["dn_last_wn_um"], logic["l_um"], 1),
+        "dn_last_p":        (driver["dn_last_wp_um"], logic["l_um"], 1),
+        "hold":             (hold["w_um"],     hold["l_um"], 1),
+        "hold_double":      (2 * hold["w_um"], hold["l_um"], 2),
+        "floor_source":     (on_grid(pmos_full * floor["current_ratio"]), mirror["pmos_l_um"], 1),
+        "floor_diode":      (floor["follower_w_um"], floor["follower_l_um"], 1),
+        "floor_bottom":     (on_grid(nmos_full * floor["current_ratio"] * floor["density_ratio"]),
+                             mirror["nmos_l_um"], 1),
+        "floor_follower":   (on_grid(floor["follower_w_um"] * pulled_down / floor["current_ratio"]),
+                             floor["follower_l_um"], 1),
         "logic_n":          (logic["wn_um"],       logic["l_um"], 1),
         "logic_p":          (logic["wp_um"],       logic["l_um"], 1),
         "p_tail":           (on_grid(pmos_full * amplifier["p_tail_ratio"]), mirror["pmos_l_um"], 1),

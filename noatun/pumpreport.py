@@ -84,7 +84,8 @@ def text(data):
         grid(("Corner", "Predicted MHz", "Measured pump MHz", "Predicted deg",
               "Measured pump deg", "Verdict"), loops),
         "",
-        "With ref and fb in phase at tt (schematic of pfd and charge_pump, 102 ns), the net "
+        "With ref and fb in phase at tt (benches/offset.sp on the schematics of pfd, bias and "
+        "charge_pump, 61 ns), the net "
         f"charge into the filter over the last period is {offset['charge_fc']:.3f} fC, which "
         f"implies a static phase offset of {offset['offset_ps']:.1f} ps. The charge moved by "
         f"{offset['settle_fc']:.3f} fC from the period before.",

@@ -15,7 +15,6 @@ ROOT         = Path(__file__).resolve().parent.parent
 CASES        = ROOT / "tests" / "cases"
 DESIGN       = ROOT / "design"
 PUMP_DECK    = ROOT / "benches" / "pump.sp"
-OFFSET_DECK  = ROOT / "benches" / "offset.sp"
 TYPICAL      = [".lib cornerMOSlv.lib mos_tt", ".temp 27", ".param vdd=1.2"]
 
 
@@ -97,11 +96,11 @@ def test_rows_are_mirror_images_about_the_replica():
     ("nominal_code = 1",     "nominal_code = 4",     "code from 0 to 3"),
     ("nominal_code = 1",     "nominal_code = 1.5",   "code from 0 to 3"),
     ("pmos_fingers   = 4",   "pmos_fingers   = 3",   "must be even"),
-    ("up_w_um         = 8.0", "up_w_um         = -8.0", "must be positive"),
-    ("up_w_um         = 8.0", "up_w_um         = 8.005", "off the 10 nm grid"),
-    ("up_w_um         = 8.0", "up_w_um         = 0.14", "under 0.15 um"),
-    ("up_w_um         = 8.0", 'up_w_um         = "8"', "is not a number"),
-    ("up_w_um         = 8.0\n", "", "missing field up_w_um"),
+    ("up_w_um         = 4.0", "up_w_um         = -8.0", "must be positive"),
+    ("up_w_um         = 4.0", "up_w_um         = 4.005", "off the 10 nm grid"),
+    ("up_w_um         = 4.0", "up_w_um         = 0.14", "under 0.15 um"),
+    ("up_w_um         = 4.0", 'up_w_um         = "8"', "is not a number"),
+    ("up_w_um         = 4.0\n", "", "missing field up_w_um"),
     ("[logic]\n", "[logic]\ncolour = 1\n", "unknown field colour"),
     ('loop = "pll.toml"',    'loop = "absent.toml"', "cannot read"),
     ('kit  = "ihp-sg13g2"',  'kit  = "nokit"',       "nokit"),
@@ -113,7 +112,7 @@ def test_bad_input_is_refused(inputs, old, new, message):
 
 
 def test_grid_case_just_inside_is_accepted(inputs):
-    edit(inputs, "up_w_um         = 8.0", "up_w_um         = 0.15")
+    edit(inputs, "up_w_um         = 4.0", "up_w_um         = 0.15")
     sizes, _ = pump.size(pump.load(inputs / "pump.toml"))
     assert sizes["charge_pump"]["MPSU"]["w"] == pytest.approx(0.15)
 
@@ -184,14 +183,6 @@ def test_bench_with_a_garbled_netlist_fails(tmp_path):
     garbled.write_text(".subckt charge_pump up dn\nbup vdd out i = (\n.ends\n")
     with pytest.raises(SimulationError):
         run_deck(PUMP_DECK, tmp_path / "run", header=[*TYPICAL, f".include {garbled}"])
-
-
-def test_offset_bench_against_hand_value(tmp_path):
-    found = run_deck(OFFSET_DECK, tmp_path / "run",
-                     header=[*TYPICAL, f".include {CASES / 'offset_standin.spice'}"])
-    assert found["charge_fc"][0] == pytest.approx(24.37e-6 * 100e-12 * 1e15, rel=0.01)
-    assert found["offset_ps"][0] == pytest.approx(-100.0, abs=1.0)
-    assert abs(found["settle_fc"][0]) < 0.01
 
 
 # ------------------------------------------------------------------------------

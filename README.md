@@ -15,7 +15,7 @@ Two commands are needed on a fresh machine, run from the repository root.
 
 The loop is sized by `noatun size design/pll.toml`, which picks the pump current and the filter for the target crossover and phase margin, draws R as rppd and C1 and C2 as cap_cmim, predicts crossover, margin and lock time at every corner, and checks crossover and margin with an ngspice .ac run of the linearised loop. It writes build/sizing/pll.json and a short report, build/sizing/pll.rst. `noatun size design/reference.toml` analyses the filter of the reference design in the same way. The rppd and cap_cmim values come from design/passives.toml, a table that `make tables` writes from characterisation runs on the kit's models and that is committed.
 
-The charge pump is sized from design/pump.toml, whose mirror widths follow the unit current of the resized loop at the stated current densities. The pump bench (benches/pump.sp) feeds the pump from the bias cell. `noatun pump design/pump.toml` runs the pump bench on the schematic at every corner with an ideal reference of the unit current in place of the bias cell and compares the UP and DN currents at 0.6 V with the predicted pump current within 10 %, runs the replica loop broken at the amplifier's inputs at every corner, code, switch state and at 0.3 V, 0.6 V and 0.9 V, repeats the .ac run of the linearised loop with the measured pump current, and runs benches/offset.sp with the PFD at tt. It writes build/sizing/charge_pump.json and build/sizing/charge_pump.rst. The centroid check, `klayout -zz -r layout/centroid.py -rd gds=GDS -rd cell=CELL -rd pairs=PAIRS -rd report=REPORT`, reports the centroid offset and the dummies of each pair listed in layout/charge_pump_pairs.toml, and exits non-zero when one misses.
+The charge pump is sized from design/pump.toml, whose mirror widths follow the unit current of the resized loop at the stated current densities. The pump bench (benches/pump.sp) feeds the pump from the bias cell. At every code it prints the UP and DN mismatch over 0.3 V to 0.9 V, the UP current with the output at 0 V and the DN current with the output at vdd as fractions of their values at 0.6 V, and the leakage into the output with UP and DN off at 0 V, 0.6 V and vdd. The recovery bench (benches/recovery.sp) holds the pump and its bias cell at each rail for 200 ns on the loop filter of `noatun size design/pll.toml` and times the return to 0.3 V and to 0.9 V. The offset bench (benches/offset.sp) runs pfd, bias and charge_pump with ref and fb in phase and prints the net charge into the output over one reference period and the static phase offset that it implies. `noatun pump design/pump.toml` runs the pump bench on the schematic at every corner with an ideal reference of the unit current in place of the bias cell and compares the UP and DN currents at 0.6 V with the predicted pump current within 10 %, runs the replica loop broken at the amplifier's inputs at every corner, code, switch state and at 0.3 V, 0.6 V and 0.9 V, repeats the .ac run of the linearised loop with the measured pump current, and runs the offset bench on the schematics at tt. It writes build/sizing/charge_pump.json and build/sizing/charge_pump.rst. The centroid check, `klayout -zz -r layout/centroid.py -rd gds=GDS -rd cell=CELL -rd pairs=PAIRS -rd report=REPORT`, reports the centroid offset and the dummies of each pair listed in layout/charge_pump_pairs.toml, and exits non-zero when one misses.
 
 The bias cell is sized from design/bias.toml. Its pump reference is the unit current of the pump, and its resistor is drawn so that this current flows at the stated gate voltage of the reference device. `noatun bias design/bias.toml` runs the reference loop broken at the gates of its diode mirror at every corner at 1.08 V and 1.32 V (at least 45 deg), runs the bias bench (benches/bias.sp) on the schematic at every corner, and compares the pump reference at tt with the hand calculation from the device widths and the drawn resistor within 10 %. It writes build/sizing/bias.json and build/sizing/bias.rst.
 
@@ -24,6 +24,7 @@ Tests that fail on a known weakness stay in the suite, marked as expected failur
 | Test | Weakness |
 |------|----------|
 | test_no_startup_copy_reports_no_start_at_fast_hot | At ff_hot, leakage starts the bias reference without its start-up injectors within the bench's window |
+| test_offset_change_against_hand_calculation | With fb 100 ps late at tt, the offset bench gains 1.13 fC against 2.22 fC from the pump's DC current and the measured widths, because the switching edges kick the gate lines and the pump delivers about half of its DC current within a short pulse |
 
 ## 2 Sign-off
 
