@@ -124,7 +124,6 @@ foreach code 0 1 2 3
   if leak_high > $leakiest
     set leakiest = "$&leak_high"
   end
-  alter von dc = 1
 end
 
 * Worst figures. The leakage is taken over the smallest pump current, that of

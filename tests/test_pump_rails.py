@@ -177,7 +177,7 @@ def schematic_header():
 
 
 # The change of charge between a run in phase and one with fb 100 ps late is
-# taken by hand from the UP and DN widths that the bench measured and the
+# computed from the UP and DN widths that the bench measured and the
 # currents of the pump bench at 0.6 V. A factor of 2 or a swapped sense of
 # either width or current misses it by far more than the tolerance. The pump
 # of this revision misses it: the edges of its sources kick the gate lines,
