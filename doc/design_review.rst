@@ -167,7 +167,7 @@ The changed plan was read once more for faults between the parts, at limits and 
      - The offset samples and the held voltages add 70 to 110 CPU minutes to CI.
      - Medium
      - Runs priced one by one, the offset window cut to the shortest that settles, held voltages read from one tuning curve per code and end.
-     - The 90 extracted offset runs of 61 ns took 41 to 68 CPU s each at a 5 ps limit (a 2 ps limit moved ss_cold by 0.05 ps, a 10 ps limit by 2.9 ps). The window does not settle every sample at ss_cold (P10). The held voltages come with the VCO.
+     - The 90 extracted offset runs of 61 ns took 41 to 68 CPU s each at a 5 ps limit (a 2 ps limit moved ss_cold by 0.05 ps, a 10 ps limit by 2.9 ps). The window does not settle every sample at ss_cold (P10). ``.ci/run`` on a clean clone of commit ee9fd94 took 29 min 22 s of wall time and 186 CPU minutes on 8 cores, against 8 min 48 s and 37 CPU minutes before this change; the pump bench grew from about 4 CPU s to 7 to 11 CPU s a run with its rail and leakage sweeps, which its 150 runs pay twice with the fault copy. The held voltages come with the VCO.
 
 3 Charge Pump Design
 ====================
@@ -230,7 +230,7 @@ The charge pump was designed after the plan and changed some of its details. Tab
      - test_offset_change_against_hand_calculation, a listed miss.
    * - P10
      - The offset bench does not settle every sample within its 61 ns at ss_cold. Without a clear of the PFD at the start, two ss_cold samples found no operating point and sample 16 read -40.9 ps; with the clear it read +10.6 ps, and run for 201 ns -13.9 ps without the clear and -4.7 ps with it. nbias still moved by 0.5 mV between 40 ns and 200 ns. The PFD's own UP minus DN width spread from -44 ps to +24 ps over the ss_cold samples, the larger part of the spread.
-     - The bench clears the PFD for its operating point. With that, the 90 extracted samples read -6.7 ps mean with 6.4 ps deviation at tt (-20.3 ps to +7.8 ps), +2.6 ps and 14.7 ps at ss_cold (-25.3 ps to +32.1 ps) and -4.2 ps and 3.4 ps at ff_hot (-10.9 ps to +1.2 ps), all within 40 ps, from the extracted netlists of the whole ``signoff run`` of this change with the bench's deck run in ngspice outside signoff on each seed. A window or start that settles every sample within the CI budget is still open (missing:study:offset_window).
+     - The bench clears the PFD for its operating point. With that, the 90 extracted samples read -6.7 ps mean with 6.4 ps deviation at tt (-20.3 ps to +7.8 ps), +2.6 ps and 14.7 ps at ss_cold (-25.3 ps to +32.1 ps) and -4.2 ps and 3.4 ps at ff_hot (-10.9 ps to +1.2 ps), all within 40 ps, in the ``signoff run`` of ``.ci/run`` on a clean clone of commit ee9fd94. A window or start that settles every sample within the CI budget is still open (missing:cell:charge_pump:offset).
      - The pump_offset row of ``signoff run``.
 
 4 Bias Cell Design
