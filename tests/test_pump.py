@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from noatun import cli, loop, pump, pumpcheck, sizing
-from noatun.ngspice import SimulationError, run_deck
+from noatun.ngspice import run_deck
 
 ROOT         = Path(__file__).resolve().parent.parent
 CASES        = ROOT / "tests" / "cases"
@@ -68,6 +68,14 @@ def test_sizes_follow_unit_current_by_hand(inputs):
     assert devices["MPS2"]["w"] == pytest.approx(2 * devices["MPSU"]["w"])
     assert [devices[name]["ng"] for name in ("MPX", "MPUA", "MNX", "MNUA")] == [4, 2, 2, 1]
 
+    # Floor: MNFB at a quarter of the unit current and a sixth of the mirror
+    # density, 6 um x 0.25 x 6; MNF carries both tails, 0.75 of the unit
+    # current, at the density of MNFT, 1 um x 0.75 / 0.25
+    assert devices["MPF"]["w"] == pytest.approx(6.0)
+    assert devices["MNFB"]["w"] == pytest.approx(9.0)
+    assert devices["MNF"]["w"] == pytest.approx(3.0)
+    assert devices["MPSR"]["w"] == devices["MPSX"]["w"]
+
 
 def test_current_doubles_with_a_halved_nominal_code(inputs):
     _, base = pump.size(pump.load(inputs / "pump.toml"))
@@ -102,6 +110,9 @@ def test_rows_are_mirror_images_about_the_replica():
     ("up_w_um         = 4.0", 'up_w_um         = "8"', "is not a number"),
     ("up_w_um         = 4.0\n", "", "missing field up_w_um"),
     ("[logic]\n", "[logic]\ncolour = 1\n", "unknown field colour"),
+    ("density_ratio = 6.0",  "density_ratio = -6.0", "must be positive"),
+    ("first_wn_um     = 0.5\n", "", "missing field first_wn_um"),
+    ("w_um = 1.0",           "w_um = 1.005",         "off the 10 nm grid"),
     ('loop = "pll.toml"',    'loop = "absent.toml"', "cannot read"),
     ('kit  = "ihp-sg13g2"',  'kit  = "nokit"',       "nokit"),
 ])
@@ -171,18 +182,6 @@ def test_bench_reaches_both_ends_of_the_range(tmp_path):
     found = bench(tmp_path, "pump_standin_ends.spice")
     assert found["mismatch_pct_code0"][0] == pytest.approx(100 * 0.5 / 9.75, rel=1e-3)
     assert found["mismatch_pct"][0] > 5
-
-
-def test_bench_without_a_netlist_fails(tmp_path):
-    with pytest.raises(SimulationError):
-        run_deck(PUMP_DECK, tmp_path / "run", header=TYPICAL)
-
-
-def test_bench_with_a_garbled_netlist_fails(tmp_path):
-    garbled = tmp_path / "garbled.spice"
-    garbled.write_text(".subckt charge_pump up dn\nbup vdd out i = (\n.ends\n")
-    with pytest.raises(SimulationError):
-        run_deck(PUMP_DECK, tmp_path / "run", header=[*TYPICAL, f".include {garbled}"])
 
 
 # ------------------------------------------------------------------------------

@@ -136,13 +136,13 @@ def test_recovery_filter_matches_the_sizing():
     assert sizing["c2"]["farads"] == pytest.approx(C2, rel=1e-5)
 
 
-@pytest.mark.parametrize("deck", [RECOVERY_DECK, OFFSET_DECK])
+@pytest.mark.parametrize("deck", [PUMP_DECK, RECOVERY_DECK, OFFSET_DECK])
 def test_bench_without_a_netlist_fails(tmp_path, deck):
     with pytest.raises(SimulationError):
         run_deck(deck, tmp_path / "run", header=TYPICAL)
 
 
-@pytest.mark.parametrize("deck", [RECOVERY_DECK, OFFSET_DECK])
+@pytest.mark.parametrize("deck", [PUMP_DECK, RECOVERY_DECK, OFFSET_DECK])
 def test_bench_with_a_garbled_netlist_fails(tmp_path, deck):
     garbled = tmp_path / "garbled.spice"
     garbled.write_text(".subckt charge_pump up dn\nbup vdd out i = (\n.ends\n")
