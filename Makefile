@@ -9,8 +9,8 @@ PYTEST      := $(VENV)/bin/pytest
 KIT         := $(PDK_ROOT)/ihp-sg13g2
 KLAYOUT     := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
-DESIGN      := design/pfd.toml design/pump.toml design/bias.toml
-CELLS       := nand2 dff pfd charge_pump bias
+DESIGN      := design/pfd.toml design/pump.toml design/bias.toml design/filter.toml
+CELLS       := nand2 dff pfd charge_pump bias loop_filter
 LAYOUTS     := $(CELLS:%=build/gds/%.gds)
 LOOPS       := reference pll
 SIZING      := $(LOOPS:%=build/sizing/%.json)
@@ -82,7 +82,15 @@ build/sizing/charge_pump.json: build/sizes.json design/pump.toml benches/pump.sp
 build/sizing/bias.json: build/sizes.json design/bias.toml benches/bias.sp
 	$(NOATUN) bias design/bias.toml --build build
 
-reports: build/sizing/charge_pump.json build/sizing/bias.json
+# Values, pin gate and loop runs of the extracted loop filter
+build/extracted/loop_filter.spice: build/gds/loop_filter.gds build/sizes.json
+	signoff extract signoff/pll.toml loop_filter
+
+build/sizing/loop_filter.json: build/extracted/loop_filter.spice build/sizing/charge_pump.json \
+                               design/filter.toml benches/filter.sp
+	$(NOATUN) filter design/filter.toml --build build
+
+reports: build/sizing/charge_pump.json build/sizing/bias.json build/sizing/loop_filter.json
 
 # ------------------------------------------------------------------------------
 # Committed generated views

@@ -24,10 +24,14 @@ vclear clear 0 pwl(0 {vdd} 500p {vdd} 520p 0)
 vref   ref   0 pulse(0 {vdd} 2n 20p 20p 2480p 5n)
 vfb    fb    0 pulse(0 {vdd} {2n + skew} 20p 20p 2480p 5n)
 
+* The filter cell's pin gate leaks into out with the pin at 0 V
+vpin   pin   0 0
+
 * Devices
 xbias  reset iref ivco preset vdd 0 bias
 xpfd   ref fb clear up dn vdd 0 pfd
 xpump  up dn pump0 pump1 iref out vdd 0 charge_pump
+xfilt  reset out pin vdd 0 loop_filter
 
 .control
 set num_threads=1

@@ -130,7 +130,7 @@ A second reading of the plan and the specification gave the cases of Table 2. No
      - 10 pF of probe on vctrl moves the reference filter's pole from 22 MHz to 3.8 MHz and its best phase margin from 56 to 18 degrees.
      - Medium
      - A stated largest load on vctrl, with the filter isolated from the pin or sized for it, and a track run with that load.
-     - Pole and margin recomputed from R = 7.96 kOhm, C1 = 10 pF, C2 = 1 pF and 11 pF; the track run is not built yet (missing:cell:loop_filter:vctrl_load).
+     - The pin gate of the loop filter (Table 5). The filter_pin_load row of ``signoff run`` holds the change of the extracted filter's impedance at 8 MHz with 10 pF on the pin under 1 % (largest 1.1e-3 % at ss_hot in ``noatun filter design/filter.toml``); the bench figure is held against a stand-in with a known coupling resistor (test_pin_load_against_hand_value). The track run of the PLL comes with the PLL (missing:cell:pll).
 
 The changed plan was read once more for faults between the parts, at limits and mode changes, and against the CI budget. Table 2a lists those cases.
 
@@ -147,7 +147,7 @@ The changed plan was read once more for faults between the parts, at limits and 
      - With the pin isolated outside reset, a track bench that reads vctrl sees the calibration force or a floating pin, so the control voltage and ripple rows measure a constant.
      - High
      - The filter node filt is a port of the loop filter, labelled in the PLL top cell and read by the track bench; a test on a node that does not move must fail.
-     - Not built yet (loop filter and track bench, missing:cell:loop_filter and missing:cell:pll).
+     - filt is a port of loop_filter and is labelled in its layout. The track bench and its test on a node that does not move come with the PLL (missing:cell:pll).
    * - N2
      - A rail figure taken at 0.05 V still shows about half the current of a triode sink, while at exactly 0 V an amplifier offset of a millivolt turns the pump off.
      - High
@@ -157,7 +157,7 @@ The changed plan was read once more for faults between the parts, at limits and 
      - At ss the in-lock reset pulse is 651 ps, so 5 % of pump mismatch alone gives 33 ps, and leakage offsets the lock by its ratio to the pump current times 5 ns.
      - High
      - The offset of pfd, bias and pump under 30 samples at tt, ss_cold and ff_hot is a row of its own (40 ps), and the leakage of the pump's off switches at ff_hot another (0.05 % of the smallest pump current).
-     - The pump_offset row of ``signoff run`` (worst +32.1 ps, ss_cold sample 5; its window is open, P10) and the pump_leakage row (open, P7). The pin gate of the loop filter is not in the offset bench yet (missing:cell:loop_filter).
+     - The pump_offset row of ``signoff run`` (worst +32.1 ps, ss_cold sample 5; its window is open, P10) and the pump_leakage row (open, P7). The offset bench holds the loop filter cell on out with the pin at 0 V and reset low. The gate's own leakage is the filter_gate_leakage row (at most 0.05 %; 0.022 % at ff_hot with the pin at vdd).
    * - N4
      - A held code that runs 30 % fast at another temperature reaches 2.5 GHz at vdd, while a ceiling read only at the calibrating corner shows 1.95 GHz.
      - High
@@ -297,3 +297,38 @@ The bias cell was designed after the charge pump. Table 4 lists the cases that s
      - Low
      - None yet; a whole ``signoff run`` took 4 min 25 s of wall time and 30 min 53 s of CPU on 8 cores (commit db7e2c1 with the dip row), against 3 min 14 s and 18 min 42 s before the bias cell.
      - Timed ``signoff run signoff/pll.toml``.
+
+5 Loop Filter Design
+====================
+
+The loop filter was drawn after the bias cell. Table 5 lists the cases that schematic probes and runs of the filter and its pin gate showed, with the change each caused or the reason none was made.
+
+.. list-table:: Table 5. Findings of the loop filter design
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - A plain transmission gate leaks too much while off. An lv NMOS at 0 V on its gate leaks 12 to 17 nA at ff and 125 C almost whatever its width and length (8 nA at 4 um long), against the 6 nA that 0.05 % of the 12 uA pump current of code 0 allows. A stack of two leaked 4 to 7 nA and a stack of three about 3.6 nA.
+     - High
+     - The NMOS side is a pair whose middle MPU pulls to vdd while reset is low, so that the device on the filter side sees its gate below its source and the pin side leaks from vdd into the pin. The PMOS then leaks most, 2.7 nA with the pin at vdd.
+     - The filter_gate_leakage row of ``signoff run`` (at most 0.05 %; 0.022 % at ff_hot in ``noatun filter design/filter.toml``); the bench figure is held against stand-ins of known leakage at either pin level and filter voltage (test_leakage_takes_the_largest_over_the_smallest_pump).
+   * - F2
+     - The gate takes 6 transistors (the NMOS pair, the pull-up, the PMOS and an inverter for its gate) against the 4 of the plan. With the PFD at 74, the pump at 80 and the bias cell at 39, the drawn blocks hold 199 of the 280 instances.
+     - Medium
+     - None; the split of the rest is now 55 for the VCO and 26 for the divider and the clock buffer, which leaves the divider with one static flip-flop and two dynamic stages. A block that needs more takes it from the VCO's share and states the new split.
+     - Instance counts of build/xschem/*/*.spice.
+   * - F3
+     - On-resistance of the gate is highest near 0.54 V at ss_cold (21.5 kOhm at 1.08 V against 3.0 kOhm at 0 V), so forcing the filter through the pin is slowest in the middle of the range, where calibration forces it.
+     - Low
+     - None; the pin forces filt and the zero node to within 6 mV of 0.6 V in 1.31 us at ss_cold after extraction, and calibration waits 2 us after setting the pin.
+     - The filter_force row of ``signoff run`` (at most 2000 ns); the bench figure is held against the settling of the same network solved by hand (test_forcing_time_against_hand_value).
+   * - F4
+     - C2 of the extracted filter carries the gate's junctions, the plate straps and the end of the resistor, 2.2 % above the drawn MIM at tt, which moves the pole from 29.9 MHz to 29.3 MHz.
+     - Low
+     - None; crossover and margin with the extracted cell and the measured pump current stay within 0.1 MHz and 0.3 deg of the sizing tool's at every corner (8.03 MHz and 59.8 deg at tt).
+     - The filter_c2 row of ``signoff run`` and the comparison of ``noatun filter`` within 10 %.

@@ -232,7 +232,8 @@ def check(pump_input, figures, build, note):
     shutil.rmtree(runs, ignore_errors=True)
     runs.mkdir(parents=True)
     broken.write_text(broken_netlist(netlist.read_text()))
-    cells = [netlist, *[xschem / name / f"{name}.spice" for name in ("bias", "pfd", "dff", "nand2")]]
+    cells = [netlist, *[xschem / name / f"{name}.spice"
+                        for name in ("bias", "pfd", "dff", "nand2", "loop_filter")]]
 
     # Each run sets PDK for its own span and restores it after, which races
     # between threads unless it is already set to the same value.

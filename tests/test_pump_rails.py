@@ -172,7 +172,8 @@ def skewed_deck(tmp_path, skew_ps):
 
 
 def schematic_header():
-    cells = [XSCHEM / name / f"{name}.spice" for name in ("bias", "charge_pump", "pfd", "dff", "nand2")]
+    cells = [XSCHEM / name / f"{name}.spice" for name in ("bias", "charge_pump", "pfd", "dff", "nand2",
+                                                                   "loop_filter")]
     return include(*cells)
 
 

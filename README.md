@@ -19,6 +19,8 @@ The charge pump is sized from design/pump.toml, whose mirror widths follow the u
 
 The bias cell is sized from design/bias.toml. Its pump reference is the unit current of the pump, and its resistor is drawn so that this current flows at the stated gate voltage of the reference device. `noatun bias design/bias.toml` runs the reference loop broken at the gates of its diode mirror at every corner at 1.08 V and 1.32 V (at least 45 deg), runs the bias bench (benches/bias.sp) on the schematic at every corner, and compares the pump reference at tt with the hand calculation from the device widths and the drawn resistor within 10 %. It writes build/sizing/bias.json and build/sizing/bias.rst.
 
+The loop filter is drawn from design/filter.toml with the R, C1 and C2 of the resized loop, together with the gate that joins the filter node filt to the vctrl pin while reset is high. While reset is low, a PMOS pulls the middle of the NMOS pair of the gate to vdd, so that the NMOS on the filter side sees a negative gate voltage and its leakage is moved to the pin. The filter bench (benches/filter.sp) takes R, C1 and C2 from the admittance into filt at 1 MHz and 10 MHz, and prints the filter's zero and pole, the leakage into filt with the pin at 0 V and at vdd over the smaller pump current of code 0, the change of the filter impedance at 8 MHz with 10 pF on the pin, and the time in which the pin forces filt and the zero node to 0.6 V with reset high. `noatun filter design/filter.toml` runs that bench on the extracted netlist that `signoff extract signoff/pll.toml loop_filter` writes, at every corner, and compares R and C1 with the values of the sizing tool within 2 % and C2 within 10 %. It then repeats the .ac run of the linearised loop with the extracted filter cell and the pump current measured by `noatun pump`, and writes build/sizing/loop_filter.json and build/sizing/loop_filter.rst.
+
 Tests that fail on a known weakness stay in the suite, marked as expected failures, and are listed below.
 
 | Test | Weakness |
