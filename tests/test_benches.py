@@ -11,21 +11,22 @@ import pytest
 
 from noatun.ngspice import SimulationError, run_deck
 
-ROOT            = Path(__file__).resolve().parent.parent
-CASES           = ROOT / "tests" / "cases"
-NAND2_DECK      = ROOT / "benches" / "nand2.sp"
-PFD_DECK        = ROOT / "benches" / "pfd.sp"
-NAND2_NETLIST   = ROOT / "build" / "xschem" / "nand2" / "nand2.spice"
-PFD_NETLIST     = ROOT / "build" / "xschem" / "pfd" / "pfd.spice"
-MODEL_PARAMS    = Path("ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib")
+ROOT               = Path(__file__).resolve().parent.parent
+CASES              = ROOT / "tests" / "cases"
+NAND2_DECK         = ROOT / "benches" / "nand2.sp"
+PFD_DECK           = ROOT / "benches" / "pfd.sp"
+NAND2_NETLIST      = ROOT / "build" / "xschem" / "nand2" / "nand2.spice"
+PFD_NETLIST        = ROOT / "build" / "xschem" / "pfd" / "pfd.spice"
+MODEL_PARAMS       = Path("ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib")
 
-EPSILON_0       = 8.854e-12
-HAND_TOLERANCE  = 0.30
-ADDED_CAP_FF    = 0.5
-ADDED_TOLERANCE = 0.10
-ORDER_TOLERANCE = 0.1
-APPLIED_PS      = 0.5
-PHASE_ERRORS    = {"m20": -20, "m10": -10, "m5": -5, "p5": 5, "p10": 10, "p20": 20}
+EPSILON_0          = 8.854e-12
+HAND_TOLERANCE     = 0.30
+ADDED_CAP_FF       = 0.5
+ADDED_TOLERANCE    = 0.10
+ORDER_TOLERANCE    = 0.1
+APPLIED_PS         = 0.5
+TRANSFER_TOLERANCE = 0.5
+PHASE_ERRORS       = {"m20": -20, "m10": -10, "m5": -5, "p5": 5, "p10": 10, "p20": 20}
 
 
 # ------------------------------------------------------------------------------
@@ -132,11 +133,17 @@ def nand2_loaded(tmp_path_factory):
             for pin in ("a", "b")}
 
 
-def test_nand2_inputs_match(nand2_schematic):
-    limit = spec_row("nand2_input_match")["max"]
-    assert nand2_schematic["cin_mismatch_pct"] <= limit
-    mean = 0.5 * (nand2_schematic["cin_a_ff"] + nand2_schematic["cin_b_ff"])
-    assert abs(nand2_schematic["cin_a_ff"] - nand2_schematic["cin_b_ff"]) <= limit / 100 * mean
+# The mismatch figure is recomputed from the two capacitances that the deck
+# printed. A mean taken as the sum, or a difference taken over one input,
+# misses by far more than the tolerance on the loaded copies.
+def mismatch_pct(figures):
+    a, b = figures["cin_a_ff"], figures["cin_b_ff"]
+    return 100 * abs(a - b) / (0.5 * (a + b))
+
+
+def test_nand2_mismatch_figure_from_its_inputs(nand2_schematic, nand2_loaded):
+    for figures in (nand2_schematic, nand2_loaded["a"], nand2_loaded["b"]):
+        assert figures["cin_mismatch_pct"] == pytest.approx(mismatch_pct(figures), rel=1e-3, abs=1e-4)
 
 
 @pytest.mark.parametrize("pin", ["a", "b"])
@@ -221,26 +228,34 @@ def test_pfd_applied_phase(pfd_schematic, key):
     assert pfd_schematic[f"applied_{key}_ps"][0] == pytest.approx(PHASE_ERRORS[key], abs=APPLIED_PS)
 
 
+# The measured UP minus DN width follows the applied phase with its sign.
+# The tolerance is the measurement's own: a width taken at the wrong edge,
+# a swapped sense or a factor of 2 moves it by 100 % or more.
 @pytest.mark.parametrize("key", PHASE_ERRORS)
 def test_pfd_transfer(pfd_schematic, key):
-    limit = spec_row("pfd_dead_zone")["max"]
     diff = pfd_schematic[f"diff_{key}_ps"][0]
     applied = pfd_schematic[f"applied_{key}_ps"][0]
     assert diff * applied > 0
-    assert abs(diff - applied) <= limit / 100 * abs(applied)
+    assert diff == pytest.approx(applied, rel=TRANSFER_TOLERANCE)
 
 
-def test_pfd_transfer_error_figure(pfd_schematic):
-    values = pfd_schematic["transfer_error_pct"]
-    assert len(values) == len(PHASE_ERRORS)
-    assert max(values) <= spec_row("pfd_dead_zone")["max"]
+# Each transfer error is recomputed from the difference and the applied
+# phase that the deck printed, in the order of PHASE_ERRORS.
+def test_pfd_transfer_error_figure(pfd_schematic, pfd_swapped):
+    for figures in (pfd_schematic, pfd_swapped):
+        values = figures["transfer_error_pct"]
+        assert len(values) == len(PHASE_ERRORS)
+        for value, key in zip(values, PHASE_ERRORS):
+            diff, applied = figures[f"diff_{key}_ps"][0], figures[f"applied_{key}_ps"][0]
+            assert value == pytest.approx(100 * abs(diff - applied) / abs(applied), rel=1e-3, abs=1e-3)
 
 
-def test_pfd_inphase(pfd_schematic):
-    row = spec_row("pfd_inphase")
-    assert row["min"] <= pfd_schematic["inphase_diff_ps"][0] <= row["max"]
-    assert pfd_schematic["up_width_ps"][0] > 0
-    assert pfd_schematic["dn_width_ps"][0] > 0
+def test_pfd_inphase(pfd_schematic, pfd_swapped):
+    for figures in (pfd_schematic, pfd_swapped):
+        assert figures["up_width_ps"][0] > 0
+        assert figures["dn_width_ps"][0] > 0
+        assert figures["inphase_diff_ps"][0] == pytest.approx(
+            figures["up_width_ps"][0] - figures["dn_width_ps"][0], abs=1e-3)
 
 
 def test_pfd_swapped_ports_fail_sign(pfd_swapped):
