@@ -326,7 +326,7 @@ The loop filter was drawn after the bias cell. Table 5 lists the cases that sche
      - On-resistance of the gate is highest near 0.54 V at ss_cold (21.5 kOhm at 1.08 V against 3.0 kOhm at 0 V), so forcing the filter through the pin is slowest in the middle of the range, where calibration forces it.
      - Low
      - None; the pin forces filt and the zero node to within 6 mV of 0.6 V in 1.31 us at ss_cold after extraction, and calibration waits 2 us after setting the pin.
-     - The filter_force row of ``signoff run`` (at most 2000 ns); the bench figure is held against the settling of the same network solved by hand (test_forcing_time_against_hand_value).
+     - The filter_force row of ``signoff run`` (at most 2000 ns); the bench figure is held against the settling of the same network computed from its eigenvalues (test_forcing_time_against_hand_value).
    * - F4
      - C2 of the extracted filter carries the gate's junctions, the plate straps and the end of the resistor, 2.2 % above the drawn MIM at tt, which moves the pole from 29.9 MHz to 29.3 MHz.
      - Low
