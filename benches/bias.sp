@@ -4,12 +4,16 @@ bias cell start-up and supply testbench
 * ==============================================================================
 
 .param ramp=1n reset_level=0 level={vdd}
-.param dip_start=1 dip_level=0.4 dip_rise=10u
+.param dip_start=1 dip_level=0.2 dip_fall=1u dip_hold=2u dip_rise=10u
 
-* Supply ramp from 0 V at 10 ns, a hold, and a dip that starts at dip_start
+* Supply ramp from 0 V at 10 ns, a hold, and a dip that starts at dip_start.
+* The dip falls at about 1 V/us and returns at about 0.1 V/us. A dip to
+* 0.4 V for 1 us left the reference running at ff_hot (1.18 uA), so the dip
+* goes to 0.2 V for 2 us, where the schematic fell under 0.07 uA at every
+* corner.
 vsup   vdd   0 pwl(0 0 10n 0 {10n + ramp} {level} {dip_start} {level}
-+                    {dip_start + 1n} {dip_level} {dip_start + 1u} {dip_level}
-+                    {dip_start + 1u + dip_rise} {level})
++                    {dip_start + dip_fall} {dip_level} {dip_start + dip_fall + dip_hold} {dip_level}
++                    {dip_start + dip_fall + dip_hold + dip_rise} {level})
 vreset reset 0 {reset_level*vdd}
 
 * Loads like the reference diodes of the pump and of the VCO
@@ -27,8 +31,8 @@ set num_threads=1
 * A reference that settles under this current has not started
 set running_ua = 1
 
-* Ramp 1 rises in 1 ns, ramp 2 in 10 us, and ramp 3 returns in 10 us from a
-* dip to 0.4 V that lasts 1 us, after a start on ramp 1
+* Ramp 1 rises in 1 ns, ramp 2 in 10 us, and ramp 3 returns in 10 us from
+* the dip, after a start on ramp 1
 foreach ramp_case 1 2 3
   if $ramp_case = 1
     alterparam ramp = 1n
@@ -46,8 +50,8 @@ foreach ramp_case 1 2 3
     alterparam ramp = 1n
     alterparam dip_start = 2u
     reset
-    tran 5n 15001n 0 5n
-    let settle = 13001n
+    tran 5n 17001n 0 5n
+    let settle = 15001n
   end
 
   * Start-up: first time after the supply settles that the pump reference
@@ -76,7 +80,16 @@ foreach ramp_case 1 2 3
   if $ramp_case = 2
     set slow_startup = "$&startup"
   end
+  * A restart counts only after the reference stopped in the dip; one
+  * that kept running prints the whole window
   if $ramp_case = 3
+    * Least pump reference from the bottom of the dip to its return
+    meas tran dip_least min i(vpump) from=3u to=5u
+    let dip_least_ua = 1e6*dip_least
+    echo "dip_least_ua = $&dip_least_ua"
+    if dip_least_ua >= $running_ua
+      let startup = 1e9*(time[last] - settle)
+    end
     echo "restart_ns = $&startup"
   end
 end

@@ -232,6 +232,16 @@ The charge pump was designed after the plan and changed some of its details. Tab
      - The offset bench does not settle every sample within its 61 ns at ss_cold. Without a clear of the PFD at the start, two ss_cold samples found no operating point and sample 16 read -40.9 ps; with the clear it read +10.6 ps, and run for 201 ns -13.9 ps without the clear and -4.7 ps with it. nbias still moved by 0.5 mV between 40 ns and 200 ns. The PFD's own UP minus DN width spread from -44 ps to +24 ps over the ss_cold samples, the larger part of the spread.
      - The bench clears the PFD for its operating point. With that, the 90 extracted samples read -6.7 ps mean with 6.4 ps deviation at tt (-20.3 ps to +7.8 ps), +2.6 ps and 14.7 ps at ss_cold (-25.3 ps to +32.1 ps) and -4.2 ps and 3.4 ps at ff_hot (-10.9 ps to +1.2 ps), all within 40 ps, in the ``signoff run`` of ``.ci/run`` on a clean clone of commit ee9fd94. A window or start that settles every sample within the CI budget is still open (missing:cell:charge_pump:offset).
      - The pump_offset row of ``signoff run``.
+   * - P11
+     - Single width changes that no row of the pump sees. On the schematics at tt, MNS1 (DN switch of the unit leg) at twice its width moved the code-1 offset from -25.2 ps to -12.8 ps (ss_cold -23.7 ps to -18.0 ps, ff_hot -20.0 ps to -18.4 ps), all inside 40 ps. MPP1 (PMOS of the pass gate of the leg of weight 2) at 0.7 times moved the code-3 offset from -50.3 ps to -49.6 ps at tt and from -1.3 ps to +2.8 ps at ss_cold, and no row runs code 3. MPIB (PMOS input of the replica amplifier on the out side) at half its width raised the mismatch from 0.07 % to 0.49 % at tt (0.16 % to 0.61 % at ss_cold, 0.04 % to 0.38 % at ff_cold) and left the rail current at 81 %, while the DN current at 0.1 V fell by 10.7 % at tt, 12.9 % at ss_cold and 12.5 % at ff_cold, a point that no row measures.
+     - Medium
+     - None yet. Each change is a patch under tests/faults that a test applies to a copy, and each stays a listed miss until a row sees it.
+     - test_a_pump_row_sees_the_change in tests/test_pump_faults.py, a listed miss for each of pump_dn_switch_widened, pump_pass_gate_narrowed and pump_replica_input_halved.
+   * - P12
+     - The pump_offset row runs code 1 only, while calibration may pick any code. At code 3 the offset of PFD and pump on the schematics is -50.3 ps at tt and -41.2 ps at ff_hot, past 40 ps, against -25.2 ps and -20.0 ps at code 1.
+     - High
+     - None yet. The offset at the calibrated code is judged in the PLL by the phase_offset row; an offset row at every code would add 90 extracted runs for each code to CI.
+     - The runs of benches/offset.sp with pump1 high that gave the figures of P11. No row holds it yet, and the pending row missing:cell:charge_pump:offset names it.
 
 4 Bias Cell Design
 ==================
@@ -270,8 +280,8 @@ The bias cell was designed after the charge pump. Table 4 lists the cases that s
    * - A5
      - The latch fires while the supply rises. A reference that stops in a supply dip would stay off if the returning supply did not fire the latch again.
      - Medium
-     - None needed. The capacitors on st lift it again with the returning supply, so the latch fires again. A schematic probe of dips to 0 V, 0.3 V, 0.5 V and 0.7 V for 1 us, returning in 1 ns or in 10 us, restarted at every corner.
-     - The bias_restart row of ``signoff run``: a dip to 0.4 V for 1 us that returns in 10 us, at every corner; a stand-in that stays off after a dip prints the whole window (test_no_restart_after_the_dip).
+     - None needed. The capacitors on st lift it again with the returning supply, so the latch fires again. A schematic probe of dips to 0 V, 0.3 V, 0.5 V and 0.7 V for 1 us, returning in 1 ns or in 10 us, restarted at every corner. The first restart bench dipped to 0.4 V for 1 us and printed 0.5 ns everywhere, because the reference kept 1.18 uA at ff_hot and came back with the supply elsewhere, so a restart was never told from a reference that had not stopped. The bench now falls in 1 us (about 1 V/us) to 0.2 V, holds 2 us and returns in 10 us (about 0.1 V/us), prints the least pump reference in the dip, and prints the whole window unless that fell under 1 uA. On the schematic the least was 0.065 uA at ff_hot and under 0.008 uA at the other corners, and the reference came back before the supply settled at every corner.
+     - The bias_restart row of ``signoff run`` at every corner; stand-ins that stay off after the dip, or that run through it at 1.008 uA rather than 0.999 uA, print the whole window (test_no_restart_after_the_dip, test_restart_counts_only_after_a_stop).
    * - A6
      - Without its injectors the reference still starts from leakage at ff_hot within about 0.9 us of the 1 ns ramp, so the start-up bench cannot tell the copy without injectors from the cell at that corner.
      - Low

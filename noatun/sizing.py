@@ -10,17 +10,18 @@ from pathlib import Path
 
 from noatun import design, loop, loopcheck, passives
 
-MODELS         = Path("libs.tech") / "ngspice" / "models"
-CORNER_FILES   = {"process": ("cornerMOSlv.lib", "mos_"),
-                  "res":     ("cornerRES.lib",   "res_"),
-                  "cap":     ("cornerCAP.lib",   "cap_")}
-SECTION        = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+MODELS           = Path("libs.tech") / "ngspice" / "models"
+CORNER_FILES     = {"process": ("cornerMOSlv.lib", "mos_"),
+                    "res":     ("cornerRES.lib",   "res_"),
+                    "cap":     ("cornerCAP.lib",   "cap_")}
+SECTION          = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 
-TYPICAL        = ("typ", 27)
-BANDWIDTH_PART = 10
-SPAN_PERIODS   = 1000
+TYPICAL          = ("typ", 27)
+BANDWIDTH_PART   = 10
+SPAN_PERIODS     = 1000
+SPREAD_TOLERANCE = 1e-9
 
-SECTIONS       = {"kit", "loop", "vco", "passives", "filter", "target", "corner"}
+SECTIONS         = {"kit", "loop", "vco", "passives", "filter", "target", "corner"}
 
 
 class SizingError(Exception):
@@ -118,7 +119,7 @@ def parse_filter(data):
 def parse_target(data, reference, corners):
     group  = table(data, "target")
     fields = {"bandwidth_mhz", "phase_margin_deg", "settle_us", "capacitance_pf",
-              "gain_spread", "control_window_v"}
+              "gain_spread", "pump_spread", "vco_gain_spread", "control_window_v"}
     unknown(group, fields, "target")
 
     bandwidth = number(group, "target", "bandwidth_mhz") * 1e6
@@ -130,6 +131,19 @@ def parse_target(data, reference, corners):
     if not low <= 1 <= high:
         raise SizingError(f"[target] gain_spread = [{low:g}, {high:g}] must hold 1, "
                           "the calibrated loop gain")
+
+    # The loop gain is pump current times VCO gain, so the spread must hold
+    # the product of the two ranges
+    pump_low, pump_high = pair(group, "target", "pump_spread")
+    vco_low, vco_high = pair(group, "target", "vco_gain_spread")
+    for name, (first, second) in (("pump_spread", (pump_low, pump_high)),
+                                  ("vco_gain_spread", (vco_low, vco_high))):
+        if not first <= 1 <= second:
+            raise SizingError(f"[target] {name} = [{first:g}, {second:g}] must hold 1")
+    product = (pump_low * vco_low, pump_high * vco_high)
+    if product[0] < low - SPREAD_TOLERANCE or product[1] > high + SPREAD_TOLERANCE:
+        raise SizingError(f"[target] gain_spread = [{low:g}, {high:g}] does not hold pump_spread "
+                          f"times vco_gain_spread, [{product[0]:.4g}, {product[1]:.4g}]")
 
     window = pair(group, "target", "control_window_v")
     lowest = min(corner.vdd for corner in corners)

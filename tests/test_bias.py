@@ -158,9 +158,23 @@ def test_startup_after_the_slow_ramp(tmp_path):
 
 def test_restart_after_the_dip(tmp_path):
     figures = bench(tmp_path, STANDIN)
-    # vdd passes 1.0 V again 2.5 us before the end of the return
+    # vdd passes 1.0 V again 2 us before the end of the return
+    assert figures["dip_least_ua"] < 0.01
     assert figures["restart_ns"] < 1.0
     assert figures["pump_end_ua_ramp3"] == pytest.approx(12.0, rel=1e-3)
+
+
+# A reference that runs through the dip has not restarted, so the bench
+# prints the whole window. With holds=1 the stand-in's least current in the
+# dip is 0.9 start_ua (the supply at 0.2 V).
+@pytest.mark.parametrize("start_ua, stopped", [(12, False), (1.12, False), (1.11, True)])
+def test_restart_counts_only_after_a_stop(tmp_path, start_ua, stopped):
+    figures = bench(tmp_path, STANDIN, [f".param holds=1 start_ua={start_ua}"])
+    assert figures["dip_least_ua"] == pytest.approx(0.9 * start_ua, rel=1e-3)
+    if stopped:
+        assert figures["restart_ns"] < 1.0
+    else:
+        assert figures["restart_ns"] == pytest.approx(WINDOW_NS)
 
 
 def test_no_restart_after_the_dip(tmp_path):

@@ -256,6 +256,8 @@ def test_gain_spread_must_hold_the_calibrated_gain(project, capsys):
 
 def test_gain_spread_and_window_just_inside(project):
     edit(project, "pll.toml", "gain_spread      = [0.6, 1.6]", "gain_spread      = [1.0, 1.6]")
+    edit(project, "pll.toml", "pump_spread      = [0.67, 1.27]", "pump_spread      = [1.0, 1.27]")
+    edit(project, "pll.toml", "vco_gain_spread  = [0.9, 1.25]", "vco_gain_spread  = [1.0, 1.25]")
     edit(project, "pll.toml", "control_window_v = [0.45, 0.75]", "control_window_v = [0.45, 1.07]")
     spec = sizing.load("design/pll.toml")
     assert spec.gain_spread == (1.0, 1.6)
@@ -367,3 +369,35 @@ def test_resized_loop_written_and_checked(project):
     drawn = data["devices"]
     assert drawn["mim_area_um2"] == pytest.approx(
         sum(drawn[part]["units"] * drawn[part]["side_um"] ** 2 for part in ("c1", "c2")))
+
+
+# 0.67 times 0.9 is 0.603 and 1.27 times 1.25 is 1.5875, so the loop
+# input holds the product with 0.003 and 0.0125 to spare.
+@pytest.mark.parametrize("old, new", [
+    ("gain_spread      = [0.6, 1.6]", "gain_spread      = [0.6031, 1.6]"),
+    ("gain_spread      = [0.6, 1.6]", "gain_spread      = [0.6, 1.5874]"),
+    ("pump_spread      = [0.67, 1.27]", "pump_spread      = [0.6666, 1.27]"),
+    ("vco_gain_spread  = [0.9, 1.25]", "vco_gain_spread  = [0.9, 1.2599]"),
+])
+def test_gain_spread_just_short_of_the_product(project, capsys, old, new):
+    edit(project, "pll.toml", old, new)
+    refused(project, "pll.toml", capsys, "does not hold pump_spread")
+
+
+def test_gain_spread_just_holding_the_product(project):
+    edit(project, "pll.toml", "gain_spread      = [0.6, 1.6]", "gain_spread      = [0.603, 1.5875]")
+    assert sizing.load("design/pll.toml").gain_spread == (0.603, 1.5875)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("pump_spread      = [0.67, 1.27]", "pump_spread      = [1.01, 1.27]"),
+    ("vco_gain_spread  = [0.9, 1.25]", "vco_gain_spread  = [0.9, 0.99]"),
+])
+def test_part_spread_must_hold_one(project, capsys, old, new):
+    edit(project, "pll.toml", old, new)
+    refused(project, "pll.toml", capsys, "must hold 1")
+
+
+def test_part_spread_missing(project, capsys):
+    edit(project, "pll.toml", "pump_spread      = [0.67, 1.27]\n", "")
+    refused(project, "pll.toml", capsys, "pump_spread")

@@ -27,6 +27,7 @@ Tests that fail on a known weakness stay in the suite, marked as expected failur
 |------|----------|
 | test_no_startup_copy_reports_no_start_at_fast_hot | At ff_hot, leakage starts the bias reference without its start-up injectors within the bench's window |
 | test_offset_change_against_hand_calculation | With fb 100 ps late at tt, the offset bench gains 1.13 fC against 2.22 fC from the pump's DC current and the measured widths, because the switching edges kick the gate lines and the pump delivers about half of its DC current within a short pulse |
+| test_a_pump_row_sees_the_change | No row of the pump sees MNS1 at twice its width (code-1 offset -12.8 ps against -25.2 ps at tt), MPP1 at 0.7 times (acts at code 3 only) or MPIB at half its width (mismatch 0.49 %, DN current at 0.1 V 10.7 % lower); the patches are in tests/faults |
 
 ## 2 Sign-off
 
