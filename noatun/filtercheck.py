@@ -145,6 +145,18 @@ def loop_run(corner, point, netlist, folder, note):
         raise FilterCheckError(f"loop at {corner.name}: {error}") from None
 
 
+def predicted_loop(ideal, values, pump):
+    """Crossover and margin from the extracted values and the measured pump current."""
+    model = loop.scaled(ideal, filter=loop.Filter(r=values.measured["r"], c1=values.measured["c1"],
+                                                  c2=values.measured["c2"]),
+                        gain=pump / ideal.pump)
+    try:
+        crossover = loop.crossover_hz(model)
+    except ValueError as error:
+        raise FilterCheckError(f"loop at {values.corner}: {error}") from None
+    return crossover, loop.margin_deg(model, crossover)
+
+
 def corner_runs(corner, netlists, row, pump, ideal, folder, note):
     """Bench, value comparison and loop of one corner."""
     figures = bench(corner, netlists, folder / "bench")
@@ -152,18 +164,13 @@ def corner_runs(corner, netlists, row, pump, ideal, folder, note):
     if pump <= 0:
         raise FilterCheckError(f"pump at {corner.name} sinks on UP ({pump * 1e6:.3f} uA)")
 
-    # Prediction from the extracted values and the measured pump current
-    model = loop.scaled(ideal, filter=loop.Filter(r=values.measured["r"], c1=values.measured["c1"],
-                                                  c2=values.measured["c2"]),
-                        gain=pump / ideal.pump)
-    crossover = loop.crossover_hz(model)
+    crossover, margin = predicted_loop(ideal, values, pump)
     point = loopcheck.Point(name=corner.name, res=corner.res, cap=corner.cap, temp=corner.temp,
                             pump=pump, vco_gain=ideal.vco_gain, divide=ideal.divide)
     measured = loop_run(corner, point, netlists[0], folder / "loop", note)
     result = loopcheck.Result(point=corner.name, predicted_crossover=crossover,
                               measured_crossover=float(measured[0]),
-                              predicted_margin=loop.margin_deg(model, crossover),
-                              measured_margin=float(measured[1]))
+                              predicted_margin=margin, measured_margin=float(measured[1]))
     sized = Loop(corner=corner.name, sized_crossover=row["crossover_hz"],
                  sized_margin=row["margin_deg"], pump=pump, result=result)
     return figures, values, sized

@@ -330,6 +330,21 @@ def test_loop_run_on_the_standin_against_the_algebra(tmp_path):
     assert margin == pytest.approx(filtercheck.loop.margin_deg(model, predicted), abs=0.5)
 
 
+def test_prediction_follows_the_pump_current():
+    ideal, _, _ = sizing.size(sizing.load(DESIGN / "pll.toml"))
+    values = filtercheck.compare("tt", figures(), ROW)
+    nominal = filtercheck.predicted_loop(ideal, values, ideal.pump)
+    doubled = filtercheck.predicted_loop(ideal, values, 2 * ideal.pump)
+    assert doubled[0] > 1.5 * nominal[0]
+
+
+def test_prediction_without_a_crossover_fails():
+    ideal, _, _ = sizing.size(sizing.load(DESIGN / "pll.toml"))
+    values = filtercheck.compare("tt", figures(), ROW)
+    with pytest.raises(filtercheck.FilterCheckError, match="loop at tt"):
+        filtercheck.predicted_loop(ideal, values, 1e-30)
+
+
 # ------------------------------------------------------------------------------
 # Rows of this revision
 # ------------------------------------------------------------------------------
