@@ -30,8 +30,9 @@ class FilterError(Exception):
 # pin rather than from the filter. The bias cell's preset drives the same vctrl
 # net in the PLL, and reaches filt through this gate.
 
-def c1_units(count):
-    return tuple(pump.cmim(f"C1{chr(ord('A') + index)}", "zr vss", "c1") for index in range(count))
+def units(prefix, nets, size, count):
+    """Capacitor units named prefix plus A, B, ... in parallel."""
+    return tuple(pump.cmim(f"{prefix}{chr(ord('A') + index)}", nets, size) for index in range(count))
 
 
 def cell(c1_count, c2_count):
@@ -41,8 +42,8 @@ def cell(c1_count, c2_count):
         devices = (
             # filter
             pump.rppd("R1", "filt zr vss", "r"),
-            *c1_units(c1_count),
-            *(pump.cmim(f"C2{chr(ord('A') + index)}", "filt vss", "c2") for index in range(c2_count)),
+            *units("C1", "zr vss", "c1", c1_count),
+            *units("C2", "filt vss", "c2", c2_count),
             # pin gate
             nmos("MNG1",  "filt  reset gm    vss", "pass_n"),
             nmos("MNG2",  "gm    reset vctrl vss", "pass_n"),
@@ -141,6 +142,7 @@ def size(filter_input):
             devices[device.name] = {"model": device.model, "w": round(width, 6),
                                     "l": length, "ng": 1}
 
+    drawn_filter = loop.Filter(r=resistor.ohms, c1=c1.farads, c2=c2.farads)
     figures = {
         "loop_source": spec.source,
         "r_ohm":       resistor.ohms,
@@ -148,7 +150,7 @@ def size(filter_input):
         "c2_f":        c2.farads,
         "c1_units":    c1.units,
         "c2_units":    c2.units,
-        "zero_hz":     loop.zero_hz(loop.Filter(r=resistor.ohms, c1=c1.farads, c2=c2.farads)),
-        "pole_hz":     loop.pole_hz(loop.Filter(r=resistor.ohms, c1=c1.farads, c2=c2.farads)),
+        "zero_hz":     loop.zero_hz(drawn_filter),
+        "pole_hz":     loop.pole_hz(drawn_filter),
     }
     return topology, {topology.name: devices}, figures

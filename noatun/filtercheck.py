@@ -4,7 +4,6 @@
 
 import json
 import math
-import os
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -24,8 +23,6 @@ FIGURES              = ("r_kohm", "c1_pf", "c2_pf", "zero_mhz", "pole_mhz", "pum
 # Agreement of the extracted values with the sizing tool's at each corner.
 # C2 takes the pin gate, the plate straps and the resistor's end as well.
 TOLERANCES           = {"r": 0.02, "c1": 0.02, "c2": 0.10}
-
-WORKERS              = max(1, min(8, os.cpu_count() or 1))
 
 
 class FilterCheckError(Exception):
@@ -199,7 +196,7 @@ def check(filter_input, netlist, build, note):
 
     runs = build / "sizing" / "runs" / CELL
     shutil.rmtree(runs, ignore_errors=True)
-    with ngspice.kit_environment(), ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ngspice.kit_environment(), ThreadPoolExecutor(max_workers=pumpcheck.WORKERS) as pool:
         jobs = [pool.submit(corner_runs, corner, netlists,
                             next(row for row in rows if row["corner"] == corner.name
                                  and row["gain"] == 1.0),
