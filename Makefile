@@ -9,7 +9,8 @@ PYTEST      := $(VENV)/bin/pytest
 KIT         := $(PDK_ROOT)/ihp-sg13g2
 KLAYOUT     := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
-DESIGN      := design/pfd.toml design/pump.toml design/bias.toml design/filter.toml
+DESIGN      := design/pfd.toml design/pump.toml design/bias.toml design/filter.toml \
+               design/vco.toml
 CELLS       := nand2 dff pfd charge_pump bias loop_filter
 LAYOUTS     := $(CELLS:%=build/gds/%.gds)
 LOOPS       := reference pll
@@ -37,7 +38,7 @@ $(VENV)/.installed: pyproject.toml
 # Sizes, schematics and netlists
 # ------------------------------------------------------------------------------
 
-build/sizes.json: $(DESIGN) design/pll.toml design/passives.toml $(SOURCES)
+build/sizes.json: $(DESIGN) design/pll.toml design/passives.toml design/vco_table.toml $(SOURCES)
 	$(NOATUN) views $(DESIGN) --build build
 
 # ------------------------------------------------------------------------------
@@ -48,8 +49,9 @@ build/sizing/%.json: design/%.toml design/passives.toml $(SOURCES)
 	$(NOATUN) size $< --build build
 
 # The tables are committed, so that a clean build never runs them.
-tables: $(VENV)/.installed
+tables: build/sizes.json
 	$(NOATUN) characterise passives --output design/passives.toml --build build
+	$(NOATUN) characterise vco --design design/vco.toml --output design/vco_table.toml --build build
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -90,7 +92,14 @@ build/sizing/loop_filter.json: build/extracted/loop_filter.spice build/sizing/ch
                                design/filter.toml benches/filter.sp
 	$(NOATUN) filter design/filter.toml --build build
 
-reports: build/sizing/charge_pump.json build/sizing/bias.json build/sizing/loop_filter.json
+# Band, tuning, held lock voltage, mismatch and loop runs of the VCO
+build/sizing/vco.json: build/sizes.json build/sizing/charge_pump.json \
+                       build/extracted/loop_filter.spice design/vco.toml design/vco_table.toml \
+                       benches/vco.sp benches/vco_held.sp
+	$(NOATUN) vco design/vco.toml --build build
+
+reports: build/sizing/charge_pump.json build/sizing/bias.json build/sizing/loop_filter.json \
+         build/sizing/vco.json
 
 # ------------------------------------------------------------------------------
 # Committed generated views

@@ -30,7 +30,7 @@ The plan of the clock multiplier was read for failing cases before any block was
      - Band codes 23 % apart with a VCO gain of 0.8 GHz/V leave the lock voltage at 0.444 V or 0.756 V and the top of the range at 1.315 GHz.
      - High
      - Geometric band steps, at least 1.15 GHz/V on each half of the range, corner-by-code check in the sizing tool.
-     - Not built yet (VCO schematic and its range check).
+     - The vco_gain_low and vco_gain_high rows hold on the VCO schematic in ``signoff run`` (at least 1.15 GHz/V; least 1.258 GHz/V, upper half at ss_hot, in ``noatun vco design/vco.toml``). The band steps are binary (V3); the sizing tool predicts the picked code and both half gains at twelve points of process, supply and temperature from design/vco_table.toml.
    * - B4
      - A lock run capped at 2 us cannot judge a 3 us row, and under the resistor short gives a false pass or a crash.
      - High
@@ -60,7 +60,7 @@ The plan of the clock multiplier was read for failing cases before any block was
      - Equal band steps at ff_cold lock near 0.77 V.
      - High
      - Geometric legs, control current a fixed fraction of the band current, calibration by predicted lock voltage.
-     - Not built yet (VCO and calibration, with the between-codes case at ff_cold).
+     - The band legs scale the fixed current and the control current together (Table 6, V3). The picked code at every corner locks within 0.555 V to 0.648 V on the VCO schematic (``noatun vco``). Calibration and its between-codes case are not built yet (missing:calibration:between_codes).
    * - O5
      - The lock bench sits on the critical path of CI four or five times.
      - High
@@ -70,7 +70,7 @@ The plan of the clock multiplier was read for failing cases before any block was
      - A plain NMOS V-to-I device gives a knee at 0.45 V and a gain spread of 4.6 times between corners.
      - High
      - Control current steered as a fixed fraction of the band current, gain checked on each half of the range, calibration error outside the band.
-     - Not built yet (VCO and calibration).
+     - The V-to-I is scaled with the band by the legs (Table 6, V5); its gain on each half is a row (B3), and the lock gain spans 1.61 to 2.93 GHz/V over the corners and held ends, which the pump code brings to 0.81 to 1.29 times the design product (V1). The calibration error is not built yet (missing:calibration:out_of_band).
    * - L2
      - The pump bench measured one trim code while calibration can pick any of four.
      - High
@@ -110,7 +110,7 @@ A second reading of the plan and the specification gave the cases of Table 2. No
      - Calibrated cold at 1.32 V, a part that warms to 125 C and drops to 1.08 V with the same codes leaves 0.75 V after 2.4 % of slowing and loses lock at about 17 %, while every bench calibrates afresh.
      - High
      - Runs that calibrate at one end of the temperature and supply ranges, keep the codes and must stay in lock at the other; VCO bias and range sized for that drift.
-     - Not built yet (missing:calibration:routine:drift_hold).
+     - The vco_held_low and vco_held_high rows hold on the VCO schematic in ``signoff run`` (0.3 V to 0.9 V; 0.436 V to 0.735 V over the twelve pairs at tt, ss and ff in ``noatun vco``). The PLL drift runs are not built yet (missing:calibration:routine:drift_hold).
    * - R2
      - DN held on pulls vctrl to 0 V, where the replica amplifier turns the pump off, so the loop stays there until reset.
      - High
@@ -162,7 +162,7 @@ The changed plan was read once more for faults between the parts, at limits and 
      - A held code that runs 30 % fast at another temperature reaches 2.5 GHz at vdd, while a ceiling read only at the calibrating corner shows 1.95 GHz.
      - High
      - The ceiling row takes the largest frequency at vdd over the calibrated code and every held code at the other ends.
-     - Not built yet (VCO bench, missing:cell:vco).
+     - The vco_ceiling row of ``signoff run`` takes the largest frequency at vdd over the codes picked at the four ends, each at every end, from benches/vco_held.sp. It misses (2.461 GHz at ss, V4).
    * - N5
      - The offset samples and the held voltages add 70 to 110 CPU minutes to CI.
      - Medium
@@ -342,3 +342,68 @@ The loop filter was drawn after the bias cell. Table 5 lists the cases that sche
      - Low
      - None; crossover and margin with the extracted cell and the measured pump current stay within 0.1 MHz and 0.3 deg of the sizing tool's at every corner (8.03 MHz and 59.8 deg at tt).
      - The filter_c2 row of ``signoff run`` and the comparison of ``noatun filter`` within 10 %.
+
+6 VCO Design
+============
+
+The VCO was drawn after the loop filter, as a schematic held to its rows until its layout follows. Table 6 lists the cases of the third reading that concern it, in the project's words, and the cases that schematic probes and runs of the ring showed, with the change each caused or the reason none was made. The figures are those of ``noatun vco design/vco.toml`` on the schematics of the VCO and the bias cell unless a row says otherwise.
+
+.. list-table:: Table 6. Findings of the VCO design
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - With the codes held, a ring whose frequency follows the supply moves the loop product by 1.8 to 3.2 times between the ends, to about 30 deg after the sampling lag or to 1.6 us of settling.
+     - High
+     - The ring runs on a rail fed by one current, so its frequency follows that current and not the supply. A supply branch (a PMOS diode and R_T, subtracted from the sum current) makes the band current fall with the supply, and the sizing tool picks R_T and R_V from the characterisation table. The V-to-I's own transconductance does not fall with the supply.
+     - Held products 0.679 to 1.458 of the design, within 0.6 to 1.6. The sizing tool's corner check at both ends of that span gives lock within 0.355 us and at least 44.9 deg after the sampling lag at every corner (Table 5 of build/sizing/vco.rst). At each corner the product of the lock gain and the nearest pump code is 0.808 to 1.289.
+   * - V3
+     - The VCO with band and pump multiplexers, a level restorer and dummies needs at least 50 transistors, over a share of 45.
+     - Medium
+     - The VCO holds 38: a five-inverter ring, six restorer devices, three band legs with PMOS switches and inverters for their gates, the band reference and the V-to-I. The pump code's multiplexer is the trim pass gates of the charge pump, so the VCO holds none. Binary legs of 2, 4 and 8 half units beside a base of 5 give a first step of 1.4 in current; the band is sized for it.
+     - Instance count of build/xschem/vco/vco.spice. The drawn blocks hold 237 of the 280 instances, which leaves 43 for the VCO's dummies, the divider and the clock buffer. The scan at tt gives a step of 21.3 % about the picked code, against a mismatch sigma of 1.91 % over 30 samples there.
+   * - V4
+     - A degenerated V-to-I rises to about 3.5 times its current at 0.6 V near 1.1 V, so the ring passes 2.0 GHz about 0.26 V above lock.
+     - High
+     - The control current flows through MNK, four band units of the band reference, which caps it.
+     - Open. The vco_top row misses at ff_cold (2.129 GHz) and the vco_ceiling row at ss (2.461 GHz). Caps of 4 units with legs 1 um long, 3 units and 2.5 units gave 2.29, 2.37 and 2.35 GHz, and 2.5 units cut the upper half's gain at ss_hot to 1.058 GHz/V. The code picked at 1.08 V and -40 C has 2.93 GHz/V at 1.32 V and -40 C, so it passes 2.0 GHz near 0.9 V whatever the cap above; the fix is a transconductance that falls with the supply (V1).
+   * - V5
+     - A degenerated NMOS V-to-I has no gain below its threshold, so a large fixed current holds f(0.3 V) above 1.0 GHz for a fast residual code.
+     - High
+     - The fixed current is 0.8 band units and the sizing tool reads the characterised front currents with their knee at every point, never a straight line.
+     - The vco_range_low row holds on the VCO schematic in ``signoff run`` (at most 1.0 GHz; highest 0.767 GHz at ff_hot). The prediction of the sizing tool gives the frequency at 0.3 V at each of its twelve points (build/sizing/vco.json).
+   * - K1
+     - A ring whose five stages are each starved by an NMOS and a PMOS stalled near 0.76 to 0.93 GHz at 1.08 V and -40 C in the ss and tt probes, because four devices in series leave no headroom.
+     - High
+     - The ring's inverters share one rail fed by the band legs. In a probe with an ideal rail current, the ring gave the same frequency at 1.08 V and 1.32 V and moved by 1.2 times across the processes.
+     - The ring table of design/vco_table.toml (`noatun characterise vco`, 3 processes and 4 ends).
+   * - K2
+     - At 1.08 V the ring needs about 1.0 V of rail for 1.6 GHz at ss, so the headroom of the legs bounds the upper half. Legs of 2 um by 1 um fingers gave 1.087 GHz/V on the upper half at ss_hot.
+     - High
+     - Legs of 4 um by 0.5 um fingers and switches 4 um wide, which gave 1.258 GHz/V there.
+     - The vco_gain_high row on the schematic (least 1.258 GHz/V at ss_hot).
+   * - K3
+     - A kit PMOS drawn as one finger of 32 um carried almost twice the current of its width ratio in a mirror probe.
+     - Medium
+     - Every mirror device of the VCO is drawn in fingers of one unit (4 um or less), and the band legs and diode count their units as fingers.
+     - The gain of the characterisation's prediction agrees with the bench within 4.7 % at all twelve points (Table 3 of build/sizing/vco.rst), which a mirror off by two would not.
+   * - K4
+     - The V-to-I's threshold falls with temperature, so a held code runs 15 to 20 % faster at 125 C than at -40 C, which moves the held lock voltage by about 0.13 V.
+     - Medium
+     - None beyond the supply branch, whose current rises as its diode voltage falls with temperature. The held voltages keep at least 0.136 V from either end of 0.3 V to 0.9 V.
+     - The vco_held_low and vco_held_high rows (least 0.436 V at ff, greatest 0.735 V at ss).
+   * - K5
+     - A cross-coupled level shifter from the rail swing failed to toggle at 0.6 to 0.8 GHz with a rail of 0.74 V at tt in a probe.
+     - Medium
+     - The restorer is a small inverter on the rail, a ratioed inverter from vdd whose NMOS is four times its PMOS, and an output inverter. Its static current is part of the VCO's 117 to 163 uA.
+     - The vco bench prints 0 GHz for an output that does not swing from 10 % to 90 % of the supply, and every point of every corner gave a frequency.
+   * - K6
+     - The ring lags a control ramp by about 2 ns, 25 to 50 mV of control voltage on a 60 ns ramp.
+     - Medium
+     - Each tuning curve ramps up and back down, and the held voltage and gain are the mean of the two.
+     - The held voltage from the ramps agrees with fixed-point runs within 3 mV on the stand-in (tests/test_vco_bench.py) and within 0.4 mV on the VCO at tt, 1.08 V and -40 C, code 3.

@@ -166,7 +166,7 @@ def load(path):
     coefficient = groups["vco"]["supply_coefficient_per_v"]
     if coefficient != 0:
         raise BiasError(f"{path}: [vco] supply_coefficient_per_v = {coefficient:g}; only 0 "
-                        "is built, a current that does not follow the supply")
+                        "is built, because the VCO's supply branch follows the supply")
     return BiasInput(source=design.source_name(path), kit=kit, pump=path.parent / data["pump"],
                      groups=groups)
 

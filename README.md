@@ -21,6 +21,8 @@ The bias cell is sized from design/bias.toml. Its pump reference is the unit cur
 
 The loop filter is drawn from design/filter.toml with the R, C1 and C2 of the resized loop, together with the gate that joins the filter node filt to the vctrl pin while reset is high. While reset is low, a PMOS pulls the middle of the NMOS pair of the gate to vdd, so that the NMOS on the filter side sees a negative gate voltage and its leakage is moved to the pin. The filter bench (benches/filter.sp) takes R, C1 and C2 from the admittance into filt at 1 MHz and 10 MHz, and prints the filter's zero and pole, the leakage into filt with the pin at 0 V and at vdd over the smaller pump current of code 0, the change of the filter impedance at 8 MHz with 10 pF on the pin, and the time in which the pin forces filt and the zero node to 0.6 V with reset high. `noatun filter design/filter.toml` runs that bench on the extracted netlist that `signoff extract signoff/pll.toml loop_filter` writes, at every corner, and compares R and C1 with the values of the sizing tool within 2 % and C2 within 10 %. It then repeats the .ac run of the linearised loop with the extracted filter cell and the pump current measured by `noatun pump`, and writes build/sizing/loop_filter.json and build/sizing/loop_filter.rst.
 
+The VCO is sized from design/vco.toml. It is a ring of five inverters on a rail fed by one current, which the band legs mirror from the sum of a fixed band current, the control current of a degenerated NMOS V-to-I and a supply branch that subtracts a current rising with the supply. The band bits switch legs of 2, 4 and 8 half units beside a base leg, so the fixed and the control current scale together, and a small inverter on the rail with a ratioed inverter from vdd restores full-rail edges. The VCO reference comes from the bias cell. `make tables` runs `noatun characterise vco`, which writes design/vco_table.toml from runs of the ring with its legs and of the bias cell with the V-to-I at tt, ss and ff at 1.08 V and 1.32 V and -40 C and 125 C, and the sizing tool picks the diode of the band legs, R_V and R_T from that table, with a predicted band code, lock voltage and gain at each of those twelve points. The vco bench (benches/vco.sp) picks at each corner the code whose frequency at 0.6 V is nearest 1.2 GHz, and prints the frequencies of that code at 0.3 V, 0.9 V and vdd, the gain on each half and at the lock point, and the VCO supply current. The held bench (benches/vco_held.sp) picks the code at each of the four ends and reads, from one tuning curve ramped up and down per code and end, the control voltage at which it makes 1.2 GHz at every end and the frequency at vdd. A ring that stops prints 0 GHz. `noatun vco design/vco.toml` runs both benches on the schematics at every corner, 30 mismatch samples at tt, compares the gain with the prediction within 20 %, picks the pump code whose product with the gain is nearest the design product, repeats the .ac run of the loop with the measured gain and pump current on the extracted filter, and checks the loop at the extremes of the product with the codes held. It writes build/sizing/vco.json and build/sizing/vco.rst.
+
 Tests that fail on a known weakness stay in the suite, marked as expected failures, and are listed below.
 
 | Test | Weakness |
