@@ -43,11 +43,7 @@ class BiasError(Exception):
 
 
 def series(name, start, end, size):
-    """Segments name1, name2, ... of one resistor from start to end, body at vss."""
-    count = SEGMENTS[size]
-    nodes = [start, *(f"{name.lower()}{index}" for index in range(1, count)), end]
-    return tuple(pump.rppd(f"{name}{index + 1}", f"{nodes[index]} {nodes[index + 1]} vss", size)
-                 for index in range(count))
+    return pump.rppd_series(name, start, end, size, SEGMENTS[size])
 
 
 # ------------------------------------------------------------------------------

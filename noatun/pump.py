@@ -44,6 +44,13 @@ def cmim(name, nets, size):
     return Device(name, "cap_cmim", tuple(nets.split()), size)
 
 
+def rppd_series(name, start, end, size, count):
+    """Segments name1, name2, ... of one resistor from start to end, body at vss."""
+    nodes = [start, *(f"{name.lower()}{index}" for index in range(1, count)), end]
+    return tuple(rppd(f"{name}{index + 1}", f"{nodes[index]} {nodes[index + 1]} vss", size)
+                 for index in range(count))
+
+
 # ------------------------------------------------------------------------------
 # Topology
 # ------------------------------------------------------------------------------

@@ -53,10 +53,7 @@ def stage(index):
 
 
 def rppd_segments(name, start, end, size):
-    count = SEGMENTS[size]
-    nodes = [start, *(f"{name.lower()}{index}" for index in range(1, count)), end]
-    return tuple(pump.rppd(f"{name}{index + 1}", f"{nodes[index]} {nodes[index + 1]} vss", size)
-                 for index in range(count))
+    return pump.rppd_series(name, start, end, size, SEGMENTS[size])
 
 
 VCO = Cell(
@@ -211,7 +208,7 @@ def reference_current(vco_input):
     try:
         bias_input  = bias.load(vco_input.bias)
         _, figures  = bias.size(bias_input)
-        spec        = bias.pump.pump_current(bias.pump.load(bias_input.pump))[1]
+        _, spec     = pump.pump_current(pump.load(bias_input.pump))
     except (bias.BiasError, pump.PumpError) as error:
         raise VcoError(str(error)) from None
     return figures["vco_reference_a"], spec

@@ -34,7 +34,6 @@ LOCK_LIMIT_S      = 3e-6
 SAMPLED_MARGIN    = 35.0
 SAMPLES           = 30
 SAMPLE_CORNER     = "tt"
-TARGET_HZ         = 1.2e9
 CONTROL_V         = 0.6
 LOW_V             = 0.3
 HIGH_V            = 0.9

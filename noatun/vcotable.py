@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from noatun import design, ngspice, passives, pumpcheck, schematic
+from noatun import design, ngspice, passives, pumpcheck, schematic, vcomeasure
 
 # vco imports this module to size the cell, so its names are read at call time
 from noatun import vco as cell
@@ -52,7 +52,7 @@ REFERENCE_SPREAD       = (0.5, 2.0)
 REFERENCE_FLATNESS     = 0.02
 
 # Pick
-TARGET_HZ              = 1.2e9
+TARGET_HZ              = vcomeasure.TARGET_HZ
 CENTRE_V               = 0.6
 LOW_V                  = 0.3
 HIGH_V                 = 0.9
@@ -351,8 +351,7 @@ def centred_diode(base, span, low, high):
 
 def nearest_code(frequencies):
     """Index of the frequency nearest the target, the lower code on a tie."""
-    distances = [abs(value - TARGET_HZ) for value in frequencies]
-    return distances.index(min(distances))
+    return vcomeasure.nearest_code(frequencies, TARGET_HZ)
 
 
 def check_sizes(table, vco_input):
