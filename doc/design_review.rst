@@ -50,7 +50,7 @@ The plan of the clock multiplier was read for failing cases before any block was
      - Mixed radians and cycles put the loop off by 2 pi, and a model made from the tool's own numbers agrees with the tool whatever the error.
      - High
      - Fixed units, a second .ac run from measured pump current and VCO gain, failing cases for 2, 2 pi and a swapped sign.
-     - The .ac check of ``noatun size`` fails with the pump current doubled, the VCO gain divided by 2 pi and the pump sense swapped (test_check_fails_on_a_wrong_loop in tests/test_sizing.py). ``noatun pump`` compares the measured UP and DN currents with the predicted pump current within 10 % at every corner, refuses a pump whose UP sinks, and repeats the .ac run with the signed, measured current (tests/test_pump.py). The VCO gain of the second run waits for the VCO (missing:sizing:block_check).
+     - The .ac check of ``noatun size`` fails with the pump current doubled, the VCO gain divided by 2 pi and the pump sense swapped (test_check_fails_on_a_wrong_loop in tests/test_sizing.py). ``noatun pump`` compares the measured UP and DN currents with the predicted pump current within 10 % at every corner, refuses a pump whose UP sinks, and repeats the .ac run with the signed, measured current (tests/test_pump.py). ``noatun vco`` repeats the .ac run with the measured VCO gain and pump current on the extracted filter at every corner, within 0.03 MHz and 0.3 deg of the algebra; on the extracted VCO it waits for the layout (missing:sizing:block_check).
    * - O3
      - A parasitic allowance read from extraction is missing on a clean build and stale otherwise.
      - Medium
@@ -362,6 +362,11 @@ The VCO was drawn after the loop filter, as a schematic held to its rows until i
      - High
      - The ring runs on a rail fed by one current, so its frequency follows that current and not the supply. A supply branch (a PMOS diode and R_T, subtracted from the sum current) makes the band current fall with the supply, and the sizing tool picks R_T and R_V from the characterisation table. The V-to-I's own transconductance does not fall with the supply.
      - Held products 0.679 to 1.458 of the design, within 0.6 to 1.6. The sizing tool's corner check at both ends of that span gives lock within 0.355 us and at least 44.9 deg after the sampling lag at every corner (Table 5 of build/sizing/vco.rst). At each corner the product of the lock gain and the nearest pump code is 0.808 to 1.289.
+   * - V2
+     - Fault copies run last on split cores, the offset row was priced for 20 to 40 ns, and the held voltages add runs, so CI may pass 60 minutes on 8 cores and 120 minutes on 2.
+     - High
+     - The held voltages are read from one tuning curve per code and end, ramped up and down, at the three processes only, and the VCO benches cost about 19 CPU s per corner (vco) and 150 CPU s per process (vco_held).
+     - ``.ci/run`` on a clean clone of commit 2fe6bf9, timed with /usr/bin/time: 1705 s of wall time and 152 CPU minutes (9017 s user, 87 s system) on 8 cores, the first whole count of this project. The VCO adds about 9.8 CPU minutes in ``noatun vco`` (measured), about 9.1 in ``signoff run`` and under 1 in the tests.
    * - V3
      - The VCO with band and pump multiplexers, a level restorer and dummies needs at least 50 transistors, over a share of 45.
      - Medium
@@ -371,14 +376,14 @@ The VCO was drawn after the loop filter, as a schematic held to its rows until i
      - A degenerated V-to-I rises to about 3.5 times its current at 0.6 V near 1.1 V, so the ring passes 2.0 GHz about 0.26 V above lock.
      - High
      - The control current flows through MNK, four band units of the band reference, which caps it.
-     - Open. The vco_top row misses at ff_cold (2.129 GHz) and the vco_ceiling row at ss (2.461 GHz). Caps of 4 units with legs 1 um long, 3 units and 2.5 units gave 2.29, 2.37 and 2.35 GHz, and 2.5 units cut the upper half's gain at ss_hot to 1.058 GHz/V. The code picked at 1.08 V and -40 C has 2.93 GHz/V at 1.32 V and -40 C, so it passes 2.0 GHz near 0.9 V whatever the cap above; the fix is a transconductance that falls with the supply (V1).
+     - Open. The vco_top row misses at ff_cold (2.129 GHz) and the vco_ceiling row at ss (2.461 GHz). On the schematic, caps of 4 units with legs 1 um long, 3 units and 2.5 units gave ceilings of 2.29, 2.37 and 2.35 GHz, and 2.5 units cut the upper half's gain at ss_hot to 1.058 GHz/V. The sizing tool's model over caps of 2 to 4 units, R_V of 6 to 12 kOhm and R_T of 35 to 100 kOhm found no setting with a ceiling under 2.0 GHz and both half gains at least 1.15 GHz/V, and even an ideal clamp of the control voltage at 0.9 V left 2.04 to 2.19 GHz wherever both half gains reach 1.15 GHz/V. The code picked at 1.08 V and -40 C has 2.93 GHz/V at 1.32 V and -40 C, so it passes 2.0 GHz near 0.9 V; the fix is a gain that falls less with temperature and rises less with the supply, so that the cold, high-supply end does not need a high code (K4).
    * - V5
      - A degenerated NMOS V-to-I has no gain below its threshold, so a large fixed current holds f(0.3 V) above 1.0 GHz for a fast residual code.
      - High
      - The fixed current is 0.8 band units and the sizing tool reads the characterised front currents with their knee at every point, never a straight line.
      - The vco_range_low row holds on the VCO schematic in ``signoff run`` (at most 1.0 GHz; highest 0.767 GHz at ff_hot). The prediction of the sizing tool gives the frequency at 0.3 V at each of its twelve points (build/sizing/vco.json).
    * - K1
-     - A ring whose five stages are each starved by an NMOS and a PMOS stalled near 0.76 to 0.93 GHz at 1.08 V and -40 C in the ss and tt probes, because four devices in series leave no headroom.
+     - A ring whose five stages are each starved by an NMOS and a PMOS stalled near 0.76 to 0.99 GHz at 1.08 V and -40 C in the ss and tt probes, because four devices in series leave no headroom.
      - High
      - The ring's inverters share one rail fed by the band legs. In a probe with an ideal rail current, the ring gave the same frequency at 1.08 V and 1.32 V and moved by 1.2 times across the processes.
      - The ring table of design/vco_table.toml (`noatun characterise vco`, 3 processes and 4 ends).
