@@ -346,7 +346,7 @@ The loop filter was drawn after the bias cell. Table 5 lists the cases that sche
 6 VCO Design
 ============
 
-The VCO was drawn after the loop filter, as a schematic held to its rows until its layout follows. Table 6 lists the cases of the third reading that concern it, in the project's words, and the cases that schematic probes and runs of the ring showed, with the change each caused or the reason none was made. The figures are those of ``noatun vco design/vco.toml`` on the schematics of the VCO and the bias cell unless a row says otherwise.
+The VCO was drawn after the loop filter, as a schematic held to its rows until its layout follows. Table 6 lists the cases of the third reading that concern it, in the project's words, and the cases that schematic probes and runs of the ring showed, with the change each caused or the reason none was made. The figures are those of ``noatun vco design/vco.toml`` on the schematics of the VCO and the bias cell, in ``.ci/run`` on a clean clone of commit 2fe6bf9, unless a row says otherwise; the ``signoff run`` of that CI gave the same row figures.
 
 .. list-table:: Table 6. Findings of the VCO design
    :header-rows: 1
@@ -376,7 +376,7 @@ The VCO was drawn after the loop filter, as a schematic held to its rows until i
      - A degenerated V-to-I rises to about 3.5 times its current at 0.6 V near 1.1 V, so the ring passes 2.0 GHz about 0.26 V above lock.
      - High
      - The control current flows through MNK, four band units of the band reference, which caps it.
-     - Open. The vco_top row misses at ff_cold (2.129 GHz) and the vco_ceiling row at ss (2.461 GHz). On the schematic, caps of 4 units with legs 1 um long, 3 units and 2.5 units gave ceilings of 2.29, 2.37 and 2.35 GHz, and 2.5 units cut the upper half's gain at ss_hot to 1.058 GHz/V. The sizing tool's model over caps of 2 to 4 units, R_V of 6 to 12 kOhm and R_T of 35 to 100 kOhm found no setting with a ceiling under 2.0 GHz and both half gains at least 1.15 GHz/V, and even an ideal clamp of the control voltage at 0.9 V left 2.04 to 2.19 GHz wherever both half gains reach 1.15 GHz/V. The code picked at 1.08 V and -40 C has 2.93 GHz/V at 1.32 V and -40 C, so it passes 2.0 GHz near 0.9 V; the fix is a gain that falls less with temperature and rises less with the supply, so that the cold, high-supply end does not need a high code (K4).
+     - Open. The vco_top row misses at ff_cold (2.129 GHz) and the vco_ceiling row at ss (2.461 GHz). On the schematic, caps of 4 units with legs 1 um long, 3 units and 2.5 units gave ceilings of 2.29, 2.37 and 2.35 GHz, and 2.5 units cut the upper half's gain at ss_hot to 1.058 GHz/V. The sizing tool's model over caps of 2 to 4 units, R_V of 6 to 12 kOhm and R_T of 35 to 100 kOhm found no setting with a ceiling under 2.0 GHz and both half gains at least 1.15 GHz/V, and even an ideal clamp of the control voltage at 0.9 V left 2.04 to 2.19 GHz wherever both half gains reach 1.15 GHz/V. A threshold branch that adds the gate voltage of an NMOS over 2 or 3 times R_V to the sum current, with the fixed current at 0.2 to 0.8 band units, narrowed the spread of the lock gain from 1.8 to 1.6 times in the same model, but no setting reached both half gains of 1.15 GHz/V and a ceiling under 2.0 GHz, so it was not kept. The code picked at 1.08 V and -40 C has 2.93 GHz/V at 1.32 V and -40 C, so it passes 2.0 GHz near 0.9 V; the fix is a gain that falls less with temperature and rises less with the supply, so that the cold, high-supply end does not need a high code (K4).
    * - V5
      - A degenerated NMOS V-to-I has no gain below its threshold, so a large fixed current holds f(0.3 V) above 1.0 GHz for a fast residual code.
      - High
