@@ -366,7 +366,7 @@ The VCO was drawn after the loop filter, as a schematic held to its rows until i
      - Fault copies run last on split cores, the offset row was priced for 20 to 40 ns, and the held voltages add runs, so CI may pass 60 minutes on 8 cores and 120 minutes on 2.
      - High
      - The held voltages are read from one tuning curve per code and end, ramped up and down, at the three processes only, and the VCO benches cost about 19 CPU s per corner (vco) and 150 CPU s per process (vco_held).
-     - ``.ci/run`` on a clean clone of commit 2fe6bf9, timed with /usr/bin/time: 1705 s of wall time and 152 CPU minutes (9017 s user, 87 s system) on 8 cores, the first whole count of this project. The VCO adds about 9.8 CPU minutes in ``noatun vco`` (measured), about 9.1 in ``signoff run`` and under 1 in the tests.
+     - ``.ci/run`` on a clean clone of commit 2fe6bf9, timed with the time command: 1705 s of wall time and 152 CPU minutes (9017 s user, 87 s system) on 8 cores, the first whole count of this project. The VCO adds about 9.8 CPU minutes in ``noatun vco`` (measured), about 9.1 in ``signoff run`` and under 1 in the tests.
    * - V3
      - The VCO with band and pump multiplexers, a level restorer and dummies needs at least 50 transistors, over a share of 45.
      - Medium

@@ -68,12 +68,8 @@ def netlists(build):
 
 def sample_header(corner, paths):
     """The corner's header with the kit's mismatch sections."""
-    return [f".lib cornerMOSlv.lib mos_{corner.process}_mismatch",
-            f".lib cornerRES.lib res_{corner.res}_mismatch",
-            f".lib cornerCAP.lib cap_{corner.cap}_mismatch",
-            f".temp {corner.temp:g}",
-            f".param vdd={corner.vdd:g}",
-            *[f".include {Path(path).resolve()}" for path in paths]]
+    return [f"{line}_mismatch" if line.startswith(".lib ") else line
+            for line in pumpcheck.header(corner, paths)]
 
 
 # ------------------------------------------------------------------------------
@@ -85,22 +81,21 @@ def plain(figures):
     return {name: float(value) for name, value in figures.items()}
 
 
-def bench(corner, paths, folder):
-    """Figures of benches/vco.sp at one corner."""
+def deck_figures(deck, read, corner, paths, folder):
+    """Figures of one bench deck at one corner, read from its waveforms."""
     try:
-        ngspice.run_deck(BENCH_DECK, folder, header=pumpcheck.header(corner, paths))
-        return plain(vcomeasure.bench_figures(folder))
+        ngspice.run_deck(deck, folder, header=pumpcheck.header(corner, paths))
+        return plain(read(folder))
     except (ngspice.SimulationError, vcomeasure.MeasureError) as error:
-        raise VcoCheckError(f"vco bench at {corner.name}: {error}") from None
+        raise VcoCheckError(f"{deck.stem} bench at {corner.name}: {error}") from None
+
+
+def bench(corner, paths, folder):
+    return deck_figures(BENCH_DECK, vcomeasure.bench_figures, corner, paths, folder)
 
 
 def held(corner, paths, folder):
-    """Figures of benches/vco_held.sp at the process of one corner."""
-    try:
-        ngspice.run_deck(HELD_DECK, folder, header=pumpcheck.header(corner, paths))
-        return plain(vcomeasure.held_figures(folder))
-    except (ngspice.SimulationError, vcomeasure.MeasureError) as error:
-        raise VcoCheckError(f"held bench at {corner.name}: {error}") from None
+    return deck_figures(HELD_DECK, vcomeasure.held_figures, corner, paths, folder)
 
 
 def render_sample(code, corner, note):

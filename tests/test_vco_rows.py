@@ -1,8 +1,8 @@
 # ==============================================================================
 # test_vco_rows.py  VCO bench figures just inside and past each row's limit
 # ==============================================================================
-# The stand-in of tests/cases/vco_standin.spice follows a straight law, so each
-# case below is set by hand to land 0.4 % to 3 % on either side of a limit of
+# The stand-in of tests/cases/vco_standin.spice follows a straight law, and the
+# law of each case below lands 0.4 % to 3 % on either side of a limit of
 # signoff/pll.toml. The tests show that the benches print such a VCO on the
 # side where it lies; signoff itself judges the rows.
 
