@@ -388,7 +388,7 @@ The VCO was drawn after the loop filter, as a schematic held to its rows until i
      - The ring's inverters share one rail fed by the band legs. In a probe with an ideal rail current, the ring gave the same frequency at 1.08 V and 1.32 V and moved by 1.2 times across the processes.
      - The ring table of design/vco_table.toml (`noatun characterise vco`, 3 processes and 4 ends).
    * - K2
-     - At 1.08 V the ring needs about 1.0 V of rail for 1.6 GHz at ss, so the headroom of the legs bounds the upper half. Legs of 2 um by 1 um fingers gave 1.087 GHz/V on the upper half at ss_hot.
+     - At 1.08 V the ring needs about 1.0 V of rail for 1.6 GHz at ss, so the headroom of the legs bounds the upper half. Legs of 2 um by 1 um fingers gave 0.94 GHz/V on the upper half at ss, 1.08 V and 125 C in the sizing model, and legs of 4 um by 1 um fingers 1.087 GHz/V at ss_hot on the schematic.
      - High
      - Legs of 4 um by 0.5 um fingers and switches 4 um wide, which gave 1.258 GHz/V there.
      - The vco_gain_high row on the schematic (least 1.258 GHz/V at ss_hot).
