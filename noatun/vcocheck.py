@@ -21,9 +21,8 @@ CELLS             = ("bias", "vco")
 
 # The held bench sets the ends itself, so one corner of each process is run
 HELD_CORNERS      = {"tt": "tt", "ss": "ss_hot", "ff": "ff_hot"}
-ENDS              = ("lc", "lh", "hc", "hh")
-END_POINTS        = {"lc": (1.08, -40.0), "lh": (1.08, 125.0), "hc": (1.32, -40.0),
-                     "hh": (1.32, 125.0)}
+ENDS              = tuple(vcomeasure.END_POINTS)
+END_POINTS        = vcomeasure.END_POINTS
 
 # Agreements and limits of the loop
 GAIN_TOLERANCE    = 0.20

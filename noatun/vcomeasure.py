@@ -53,8 +53,11 @@ HIGH_V            = 0.9
 LOCK_STEP_V       = 0.05
 GHZ               = 1e9
 
-# Ends of the operating range, supply in V, in the order of the held bench
-ENDS              = {"lc": 1.08, "lh": 1.08, "hc": 1.32, "hh": 1.32}
+# Ends of the operating range, supply in V and temperature in C, in the order
+# of the held bench
+END_POINTS        = {"lc": (1.08, -40), "lh": (1.08, 125), "hc": (1.32, -40),
+                     "hh": (1.32, 125)}
+ENDS              = {end: vdd for end, (vdd, _) in END_POINTS.items()}
 
 
 class MeasureError(Exception):

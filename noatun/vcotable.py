@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from noatun import design, ngspice, passives, pumpcheck, schematic, vcomeasure
+from noatun import design, ngspice, passives, pumpcheck, schematic, sizing, vcomeasure
 
 # vco imports this module to size the cell, so its names are read at call time
 from noatun import vco as cell
@@ -24,7 +24,7 @@ BIAS_NETLIST           = Path("xschem") / "bias" / "bias.spice"
 
 # Characterisation points, process with its res and cap corner
 PROCESSES              = (("tt", "typ"), ("ss", "wcs"), ("ff", "bcs"))
-ENDS                   = ((1.08, -40), (1.08, 125), (1.32, -40), (1.32, 125))
+ENDS                   = tuple(vcomeasure.END_POINTS.values())
 
 # Ring runs, the diode fed by an ideal current and every leg on
 REFERENCE_DIODE_UNITS  = 10
@@ -570,12 +570,10 @@ def front_lines(vco_input, resistors):
 
 
 def header(process, res, vdd, temp, netlists=()):
-    return [f".lib cornerMOSlv.lib mos_{process}",
-            f".lib cornerRES.lib res_{res}",
-            f".lib cornerCAP.lib cap_{res}",
-            f".temp {temp:g}",
-            f".param vdd={vdd:g}",
-            *[f".include {Path(path).resolve()}" for path in netlists]]
+    """The corner header of the benches, at a process with its passives corner."""
+    point = sizing.Corner(name=point_label(process, vdd, temp), process=process, vdd=vdd,
+                          temp=temp, res=res, cap=res)
+    return pumpcheck.header(point, netlists)
 
 
 def rail_half_units(vco_input):
