@@ -236,12 +236,17 @@ The charge pump was designed after the plan and changed some of its details. Tab
      - Single width changes that no row of the pump sees. On the schematics at tt, MNS1 (DN switch of the unit leg) at twice its width moved the code-1 offset from -25.2 ps to -12.8 ps (ss_cold -23.7 ps to -18.0 ps, ff_hot -20.0 ps to -18.4 ps), all inside 40 ps. MPP1 (PMOS of the pass gate of the leg of weight 2) at 0.7 times moved the code-3 offset from -50.3 ps to -49.6 ps at tt and from -1.3 ps to +2.8 ps at ss_cold, and no row runs code 3. MPIB (PMOS input of the replica amplifier on the out side) at half its width raised the mismatch from 0.07 % to 0.49 % at tt (0.16 % to 0.61 % at ss_cold, 0.04 % to 0.38 % at ff_cold) and left the rail current at 81 %, while the DN current at 0.1 V fell by 10.7 % at tt, 12.9 % at ss_cold and 12.5 % at ff_cold, a point that no row measures.
      - Medium
      - None yet. Each change is a patch under tests/faults that a test applies to a copy, and each stays a listed miss until a row sees it.
-     - test_a_pump_row_sees_the_change in tests/test_pump_faults.py, a listed miss for each of pump_dn_switch_widened, pump_pass_gate_narrowed and pump_replica_input_halved.
+     - test_a_pump_row_sees_the_change in tests/test_pump_faults.py, a listed miss for each of pump_dn_switch_widened, pump_pass_gate_narrowed and pump_replica_input_halved; the offsets come from the runs named in P12.
    * - P12
      - The pump_offset row runs code 1 only, while calibration may pick any code. At code 3 the offset of PFD and pump on the schematics is -50.3 ps at tt and -41.2 ps at ff_hot, past 40 ps, against -25.2 ps and -20.0 ps at code 1.
      - High
      - None yet. The offset at the calibrated code is judged in the PLL by the phase_offset row; an offset row at every code would add 90 extracted runs for each code to CI.
-     - The runs of benches/offset.sp with pump1 high that gave the figures of P11. No row holds it yet, and the pending row missing:cell:charge_pump:offset names it.
+     - Runs of benches/offset.sp on the schematics of commit 77c3129 at the specification's corner settings, with pump1 high for code 3 and with each patch of P11 applied to a copy; at tt and code 1, ``signoff sim signoff/pll.toml offset --corner tt --schematic --samples 0`` prints the same -25.2 ps. No row holds it yet, and the pending row missing:cell:charge_pump:offset names it.
+   * - P13
+     - Closed into a loop with stand-ins for divider and clock buffer, the built blocks miss the control ripple at tt and ff_hot: filt steps each period while UP and DN are both on.
+     - High
+     - None yet.
+     - None yet (signoff/pending).
 
 4 Bias Cell Design
 ==================
